@@ -1,0 +1,55 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/ldo.toml
+DATA ?= bench/sweep.csv
+CORNERS := tt ss ff
+
+.PHONY: all typ corners trim sweep test logic signoff synth clean
+
+all: cosim synth
+
+include mk/cosim.mk
+
+# whole regulator at 27 C and 1.8 V
+typ: cosim
+	$(SIGNOFF) sim $(CONFIG) transient steady --corner tt
+
+corners: cosim
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) transient steady unit_current aps_current assist_delay bias_loop --corner $$corner || exit 1; \
+	done
+	$(SIGNOFF) sim $(CONFIG) dz_offset --corner tt --samples 30
+
+trim:
+	$(PYTHON) -m trim $(DATA)
+
+# records bench/sweep.csv from the trim bench's tester sequence at tt
+sweep:
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at temp=27
+	cp build/signoff/ldo.sim.trim/spec/trim/tt/sweep.csv $(DATA)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# controller testbench in Icarus, on the RTL
+CTRL_RTL := rtl/ldo_icg.sv rtl/ldo_flag_catch.sv rtl/ldo_ctrl.sv
+
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tb.vvp tests/logic/tb_ldo_ctrl.sv $(CTRL_RTL)
+	vvp -n build/logic/tb.vvp
+
+# synthesised controller as kit cells, for the iq bench
+synth: build/synth/ldo_ctrl.sp
+
+build/synth/ldo_ctrl.sp: flow/synth.ys rtl/ldo_icg.sv rtl/ldo_flag_catch.sv rtl/ldo_ctrl.sv bench/gates_spice.py
+	TMPDIR=/tmp yosys -q -s flow/synth.ys
+	$(PYTHON) bench/gates_spice.py build/synth/ldo_ctrl.json \
+	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
+	  --top ldo_ctrl --name ldo_ctrl_gates --out $@
+
+signoff: cosim synth
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

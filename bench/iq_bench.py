@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Quiescent current at 20 uA: the analog share from one whole-circuit run,
+the controller's share from its synthesised netlist as kit transistors,
+driven by the inputs that the controller saw in that run."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from measure.waveform import MeasureError, read_wrdata, window_mean  # noqa: E402
+
+LOAD = 20e-6
+STOP = 3e-6
+WINDOW = (2e-6, 3e-6)
+OUTPUT_LOAD = "2f"
+CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+GATES = "build/synth/ldo_ctrl.sp"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
+INPUTS = ["clk", "en", "test", "above", "below", "flag"]
+
+WHOLE = """
+vsup sup 0 {{vdd}}
+rsup sup sup_l 0.2
+lsup sup_l vin 1n
+vina_meter vin vina 0
+vrefs refs 0 0.6
+rref refs vref 1k
+vclk clks 0 pulse(0 {{vdd}} 10n 100p 100p 9.9n 20n)
+rclk clks clk 50
+ven ens 0 pwl(0 0 200n 0 200.1n {{vdd}})
+ren ens en 50
+vtest test 0 0
+vtrim4 trim4 0 {{vdd}}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+iload vout 0 pwl(0 0 200n 0 200.1n {load})
+cflag flag 0 50f
+xdut vin vina 0 vout vref clk en test trim4 trim3 trim2 trim1 trim0 flag ldo_top
+.control
+save i(vsup) i(vina_meter) i(vrefs) v(clk) v(en) v(test) v(xdut.above) v(xdut.below) v(flag)
+tran 0.5n {stop}
+set wr_singlescale
+set wr_vecnames
+wrdata whole.dat i(vsup) i(vina_meter) i(vrefs) v(clk) v(en) v(test) v(xdut.above) v(xdut.below) v(flag)
+.endc
+.end
+"""
+
+
+def fail(message):
+    print(f"iq_bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def expand(path, root):
+    """Inline .include lines, with $ROOT replaced, as signoff does for a deck."""
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            line = line.replace("$ROOT", root)
+            found = re.match(r"(?i)^\.include\s+(\S+)", line)
+            lines.append(expand(found.group(1), root) if found else line.rstrip("\n"))
+    return "\n".join(lines)
+
+
+def run_ngspice(folder, name, deck):
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|failed!", log):
+        fail(f"ngspice failed in {name}; see {name}.log")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def pwl(time, value, tolerance):
+    """A PWL source text of a recorded waveform, keeping the points that matter."""
+    keep = [0]
+    for index in range(1, len(time) - 1):
+        if abs(value[index] - value[keep[-1]]) > tolerance or abs(value[index + 1] - value[index]) > tolerance:
+            keep.append(index)
+    keep.append(len(time) - 1)
+    return " ".join(f"{time[i]:.12e} {value[i]:.5f}" for i in keep)
+
+
+def controller_deck(header, root, data, vdd):
+    with open(GATES) as handle:
+        gates = handle.read()
+    ports = re.search(r"(?m)^\.subckt\s+ldo_ctrl_gates\s+(.*)$", gates).group(1).split()
+    lines = ["controller as kit cells", header,
+             f".include {os.path.join(os.environ['PDK_ROOT'], CELLS)}", gates,
+             "vpwr vpwr 0 {vdd}"]
+    for name in INPUTS:
+        lines.append(f"v{name} {name} 0 pwl({pwl(data['time'], data[name], 0.01 * vdd)})")
+    outputs = [port for port in ports[2:] if port not in INPUTS]
+    lines += [f"cl_{port} {port} 0 {OUTPUT_LOAD}" for port in outputs]
+    lines.append(f"xctrl {' '.join(ports)} ldo_ctrl_gates")
+    lines += [".control", "save i(vpwr)", f"tran 0.1n {STOP}",
+              "set wr_singlescale", "set wr_vecnames", "wrdata ctrl.dat i(vpwr)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+            header = handle.read()
+        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+            netlist = handle.read()
+    except (KeyError, OSError) as error:
+        fail(f"run it from signoff: {error}")
+    if not os.path.exists(GATES):
+        fail(f"{GATES} is missing; run make synth")
+    root = os.getcwd()
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+
+    top = "\n".join(expand(os.path.join(root, "ip", name), root) for name in ("assist_core.spice", "ldo_top.spice"))
+    whole = f"iq whole circuit at 20 uA\n{header}\n{netlist}\n{top}\n" + WHOLE.format(load=LOAD, stop=STOP)
+    cpu_whole = run_ngspice(folder, "whole", whole)
+
+    try:
+        names = ["i(vsup)", "i(vina_meter)", "i(vrefs)", "v(clk)", "v(en)", "v(test)",
+                 "v(xdut.above)", "v(xdut.below)", "v(flag)"]
+        data = read_wrdata(os.path.join(folder, "whole.dat"), names)
+        t = data["time"]
+        supply = -window_mean(t, data["i(vsup)"], *WINDOW)
+        reference = -window_mean(t, data["i(vrefs)"], *WINDOW)
+        assist = window_mean(t, data["i(vina_meter)"], *WINDOW)
+        replay = {"time": t}
+        for name, column in zip(INPUTS, names[3:]):
+            replay[name] = data[column]
+    except MeasureError as error:
+        fail(str(error))
+
+    cpu_ctrl = run_ngspice(folder, "ctrl", controller_deck(header, root, replay, vdd))
+    try:
+        ctrl = read_wrdata(os.path.join(folder, "ctrl.dat"), ["i(vpwr)"])
+        controller = -window_mean(ctrl["time"], ctrl["i(vpwr)"], *WINDOW)
+    except MeasureError as error:
+        fail(str(error))
+
+    analog = supply + reference - LOAD
+    print(f"iq_analog_ua = {analog * 1e6:.3f}")
+    print(f"iq_controller_ua = {controller * 1e6:.3f}")
+    print(f"iq_macro_ua = {(analog + controller) * 1e6:.3f}")
+    print(f"iq_assist_ua = {assist * 1e6:.3f}")
+    print(f"cpu_whole_s = {cpu_whole:.1f}")
+    print(f"cpu_controller_s = {cpu_ctrl:.1f}")
+
+
+if __name__ == "__main__":
+    main()

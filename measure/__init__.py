@@ -1,0 +1,1 @@
+"""Figures of the regulator's benches, from ngspice wrdata files."""
