@@ -25,8 +25,8 @@ trim:
 
 # records bench/sweep.csv from the trim bench's tester sequence at tt
 sweep:
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at temp=27
-	cp build/signoff/ldo.sim.trim/spec/trim/tt/sweep.csv $(DATA)
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at temp=27 --samples 0
+	cp build/signoff/ldo.sim.trim/spec/trim/tt_temp_27.0/sweep.csv $(DATA)
 
 test:
 	$(PYTHON) -m pytest -q tests

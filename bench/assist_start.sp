@@ -35,18 +35,19 @@ cflag flag 0 10f
 
 .control
 set num_threads=1
-save v(xcore.xdriver.aps_g) v(vout) v(xcore.xcomp.vtg) v(ib_ast) v(xcore.cmp) v(flag) v(vin) @m.xcore.xcomp.xmtail1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcomp.xmtail2.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 1n 3u
-let itail = abs(@m.xcore.xcomp.xmtail1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xcomp.xmtail2.msky130_fd_pr__pfet_01v8_lvt[id])
+save v(xcore.xdriver.aps_g) v(vout) v(xcore.xcomp.vtg) v(ib_ast) v(xcore.cmp) v(flag) v(vin) @m.xcore.xcomp.xmtail0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcomp.xmtail1.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 1n 3.1u
+let itail = abs(@m.xcore.xcomp.xmtail0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xcomp.xmtail1.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran tail_a find itail at=1.2u
-meas tran tail_b find itail at=2.9u
+meas tran tail_b find itail at=3u
 meas tran vtg_gap find v(xcore.xcomp.vtg) at=1.2u
 meas tran vbp_a find v(ib_ast) at=1.2u
-meas tran cmp_after_arm max v(xcore.cmp) from=1.6u to=3u
-meas tran aps_gate_min min v(xcore.xdriver.aps_g) from=1.5u to=3u
+meas tran cmp_after_arm max v(xcore.cmp) from=1.6u to=3.1u
+meas tran aps_gate_min min v(xcore.xdriver.aps_g) from=1.5u to=3.1u
+meas tran aps_gate_min_ss min v(xcore.xdriver.aps_g) from=0.25u to=1.5u
 let tail_ua = tail_a*1e6
 let tail_armed_ua = tail_b*1e6
 let vtg_offset_mv = (vtg_gap - vbp_a)*1e3
-print tail_ua tail_armed_ua vtg_offset_mv cmp_after_arm aps_gate_min
+print tail_ua tail_armed_ua vtg_offset_mv cmp_after_arm aps_gate_min aps_gate_min_ss
 .endc
 .end

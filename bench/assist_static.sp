@@ -1,4 +1,4 @@
-assist path static current at vout 1.2 V
+assist path static current at vout 1.2 V and quiet under a limit cycle
 
 * supplies
 vsup vsup 0 {vdd}
@@ -25,7 +25,9 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 
-vhold vout 0 1.2
+* vout held at 1.2 V, then a 20 mV limit cycle at 50 MHz between 1.19 and 1.21 V
+vbase vlc 0 pwl(0 1.2 2.1u 1.2 2.11u 1.19)
+vcycle vout vlc pulse(0 20m 2.2u 2n 2n 8n 20n)
 
 xcore vin vina 0 vout vref_ss ib_ast vgl en test arm trim4 trim3 trim2 trim1 trim0 tap_hi tap_lo flag assist_core
 cflag flag 0 10f
@@ -34,13 +36,18 @@ cflag flag 0 10f
 
 .control
 set num_threads=1
-save i(vsupa) i(vhold) v(xcore.cmp)
-tran 1n 2u
+save i(vsupa) i(vbase) v(xcore.cmp) v(flag) v(xcore.xdriver.aps_g) v(vin)
+tran 0.5n 3.2u
 meas tran ivina avg i(vsupa) from=1.5u to=2u
-meas tran iout avg i(vhold) from=1.5u to=2u
+meas tran iout avg i(vbase) from=1.5u to=2u
 meas tran cmp_max max v(xcore.cmp) from=1u to=2u
+meas tran flag_max_lc max v(flag) from=2.2u to=3.2u
+meas tran aps_gate_min_lc min v(xcore.xdriver.aps_g) from=2.2u to=3.2u
+meas tran vin_lc min v(vin) from=2.2u to=3.2u
 let iq_assist_ua = -ivina*1e6
 let iladder_ua = -iout*1e6
-print iq_assist_ua iladder_ua cmp_max
+let flag_lc_frac = flag_max_lc/vin_lc
+let aps_gate_lc_frac = aps_gate_min_lc/vin_lc
+print iq_assist_ua iladder_ua cmp_max flag_lc_frac aps_gate_lc_frac
 .endc
 .end

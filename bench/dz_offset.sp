@@ -1,6 +1,4 @@
 kouplassist-ldo dz_offset: vout trip points of the dead-zone edges
-.include $ROOT/ip/assist_core.spice
-
 * supply, reference, clock
 vsup sup 0 {vdd}
 rsup sup vin 0.2
@@ -16,13 +14,12 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-* vout forced: up through the upper edge at 4 mV/us, then down through the lower edge
-vforce force 0 pwl(0 1.2 3u 1.2 10u 1.228 24u 1.172)
+* vout forced: up through the upper edge, then down through the lower edge, 20 mV/us
+vforce force 0 pwl(0 1.2 3u 1.2 4.1u 1.222 6.3u 1.178)
 rforce force vout 1
 
-xbias vin vref en vgl ib_ast 0 drive_bias
 xss vin vref en vref_ss 0 soft_start
-xcore vin vin 0 vout vref_ss ib_ast vgl en 0 0 trim4 trim3 trim2 trim1 trim0 tap_hi tap_lo flag assist_core
+xladder vin 0 vout trim4 trim3 trim2 trim1 trim0 tap_hi tap_lo tap_ast ladder
 xhi vin clk tap_hi vref_ss above 0 dz_comp
 xlo vin clk vref_ss tap_lo below 0 dz_comp
 cabove above 0 30f
@@ -31,11 +28,11 @@ cbelow below 0 30f
 .control
 set num_threads=1
 save v(vout) v(above) v(below) v(vin)
-tran 1n 24u
+tran 1n 6.3u
 meas tran vsup find v(vin) at=1u
 let vhalf = vsup/2
 meas tran t_high when v(above)=vhalf rise=1 td=3u
-meas tran t_low when v(below)=vhalf rise=1 td=10u
+meas tran t_low when v(below)=vhalf rise=1 td=4.1u
 meas tran v_high find v(vout) at=t_high
 meas tran v_low find v(vout) at=t_low
 let high_mv = (v_high - 1.21)*1000

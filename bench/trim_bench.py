@@ -15,12 +15,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from measure.waveform import read_wrdata  # noqa: E402
 from trim import CODES, Sweep, choose_code  # noqa: E402
 
 FORCED_V = 1.150
-START = 3e-6
-DWELL = 0.5e-6
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -31,7 +28,7 @@ vsup sup 0 {{vdd}}
 rsup sup vin 0.2
 vrefs refs 0 0.6
 rref refs vref 1k
-ven ens 0 pwl(0 0 200n 0 200.1n {{vdd}})
+{enable}
 ren ens en 50
 vtest test 0 {{vdd}}
 xbias vin vref en vgl ib_ast 0 drive_bias
@@ -54,20 +51,6 @@ def header_at(text, temp, vdd):
     return text
 
 
-def trim_sources(codes, vdd):
-    """PWL sources stepping trim through codes, one dwell each, from START."""
-    lines = []
-    for bit in range(5):
-        points = ["0 0"]
-        for index, code in enumerate(codes):
-            level = vdd if (code >> bit) & 1 else 0.0
-            t0 = START + index * DWELL
-            points.append(f"{t0:.9e} {points[-1].split()[1]}")
-            points.append(f"{t0 + 0.1e-9:.9e} {level}")
-        lines.append(f"vtrim{bit} trim{bit} 0 pwl({' '.join(points)})")
-    return "\n".join(lines)
-
-
 def run_ngspice(folder, name, deck):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -82,19 +65,26 @@ def run_ngspice(folder, name, deck):
 
 
 def tester_sweep(folder, header, netlist, root):
-    codes = list(range(CODES))
-    stop = START + CODES * DWELL
-    deck = (f"trim tester sequence\n{header}\n{netlist}\n{FIXTURE.format(root=root)}\n"
-            f"vforce force 0 {FORCED_V}\nrforce force vout 1\n"
-            f"{trim_sources(codes, TRIM_VDD)}\n"
-            ".control\nsave v(flag)\n"
-            f"tran 1n {stop:.9e}\n"
-            "set wr_singlescale\nset wr_vecnames\nwrdata sweep.dat v(flag)\n.endc\n.end\n")
-    run_ngspice(folder, "sweep", deck)
-    data = read_wrdata(os.path.join(folder, "sweep.dat"), ["flag"])
-    reads = START + (np.arange(CODES) + 1) * DWELL - 2e-9
-    flag = (np.interp(reads, data["time"], data["flag"]) > 0.5 * TRIM_VDD).astype(int)
-    return Sweep(code=np.array(codes), vout_v=np.full(CODES, FORCED_V), flag=flag)
+    """The tester holds vout and steps trim; each code is read once settled, as an operating point."""
+    enable = "ven ens 0 {vdd}"
+    deck = [f"trim tester sequence\n{header}\n{netlist}\n{FIXTURE.format(root=root, enable=enable)}",
+            f"vforce force 0 {FORCED_V}\nrforce force vout 1"]
+    deck += [f"vtrim{bit} trim{bit} 0 0" for bit in range(5)]
+    deck.append(".control")
+    for code in range(CODES):
+        for bit in range(5):
+            deck.append(f"alter vtrim{bit} dc = {TRIM_VDD if (code >> bit) & 1 else 0.0}")
+        deck.append("op")
+        deck.append(f"echo read{code} = $&v(flag)")
+    deck.append(".endc\n.end\n")
+    log = run_ngspice(folder, "sweep", "\n".join(deck))
+    flag = []
+    for code in range(CODES):
+        found = re.search(rf"(?m)^read{code} = (\S+)", log)
+        if not found:
+            fail(f"no flag reading for code {code}; see sweep.log")
+        flag.append(int(float(found.group(1)) > 0.5 * TRIM_VDD))
+    return Sweep(code=np.arange(CODES), vout_v=np.full(CODES, FORCED_V), flag=np.array(flag))
 
 
 def write_sweep(path, sweep, corner):
@@ -108,14 +98,19 @@ def write_sweep(path, sweep, corner):
 
 def thresholds(folder, header, netlist, root, vdd, codes):
     """DC trip of vout, falling, for each code."""
-    deck = [f"trim threshold\n{header}\n{netlist}\n{FIXTURE.format(root=root)}",
+    enable = "ven ens 0 {vdd}"
+    deck = [f"trim threshold\n{header}\n{netlist}\n{FIXTURE.format(root=root, enable=enable)}",
             "vforce force 0 1.2\nrforce force vout 1"]
     deck += [f"vtrim{bit} trim{bit} 0 0" for bit in range(5)]
     deck.append(".control\nsave v(flag) v(vout)")
     for index, code in enumerate(codes):
         for bit in range(5):
             deck.append(f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0.0}")
-        deck.append("dc vforce 1.20 1.10 -0.0001")
+        deck.append("dc vforce 1.20 1.10 -0.002")
+        deck.append(f"meas dc coarse{index} when v(flag)={0.5 * vdd} rise=1")
+        deck.append(f"let top = coarse{index} + 0.0025")
+        deck.append(f"let bottom = coarse{index} - 0.0005")
+        deck.append("dc vforce $&top $&bottom -0.00002")
         deck.append(f"meas dc trip{index} when v(flag)={0.5 * vdd} rise=1")
     deck.append(".endc\n.end\n")
     log = run_ngspice(folder, "threshold", "\n".join(deck))

@@ -37,19 +37,22 @@ xmf4p aps_g fi vina vina sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=
 xmf4n aps_g fi vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ strong pull-down, the falling gate edge turns the switch on
 
 * auxiliary power switch
-xmsw0 xa aps_g vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ full-swing switch, wide so that its drop stays small against the cascode's overdrive
-xmsw1 xa aps_g vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-xmsw2 xa aps_g vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-xmsw3 xa aps_g vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-xmsw4 xa aps_g vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-xmsw5 xa aps_g vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-xmsw6 xa aps_g vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-xmsw7 xa aps_g vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-xmsw8 xa aps_g vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-xmsw9 xa aps_g vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-xmsw10 xa aps_g vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-xmsw11 xa aps_g vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-xmcas vout vgl xa vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=1440 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at vgl from the unit's own 2/0.5 finger, 1440 fingers are 120 units
+* The cascode sits on the vin side, so its source never moves. With the switch on the vin side
+* instead, the cascode's source jumped 1.2 V at each firing and its gate capacitance kicked vgl
+* up by 0.28 V, which starved the APS and every unit for tens of nanoseconds.
+xmsw0 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ full-swing switch, wide so that its drop stays small against the cascode's overdrive
+xmsw1 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+xmsw2 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+xmsw3 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+xmsw4 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+xmsw5 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+xmsw6 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+xmsw7 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+xmsw8 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+xmsw9 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+xmsw10 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+xmsw11 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+xmcas xa vgl vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=1080 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at vgl from the unit's own 2/0.5 finger, 1080 fingers are 90 units, 7.7 to 11.8 mA over corners
 
 * flag buffer
 xmfl1p cmpb cmp vina vina sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

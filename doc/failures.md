@@ -31,3 +31,39 @@ With a 20 uA current-source load from time zero and every unit off, the operatin
 
 ## Whole-circuit run: bond-wire ringing held the time step at 20 ps
 The 1 nH supply inductance and the macro's small capacitance on vin rang near 2 GHz with a Q near 70, and every clock edge excited it again, so the simulator took about 600 points for every 10 ns. A 20 pF MIM on vin in series with about 7 ohm of poly, near the characteristic impedance of the bond wire, damps it and cut the points to about 145 for every 10 ns.
+
+## Controller: the assist armed at enable
+At enable both dead-zone comparators compare zero with zero and read as inside the dead zone, so the first cut armed the APS on the first clock. The hold switch then released the assist comparator's tail gate during the soft start, CP pushed it off with the rising vout, and the dead comparator's high output ran the code to 64 through two-unit boosts (whole-circuit run at tt, vout at 1.8 V). The dead zone now counts as entered only after the loop has been below it, and the controller boosts only when armed and after the flag has been seen low since arming. The logic bench checks both.
+
+## Ladder: taps lagged vout by hundreds of nanoseconds
+The compensation capacitors sat at the two ends of the 44 kohm middle section, which with 2 pF formed a pole near 2 MHz, and the dead-zone comparators' input capacitance detuned the divider. During wake-up tap_lo lagged the resistive ratio by 7 %, and at 10 MHz tap_hi carried only 0.13 of vout against 0.50 (AC run of the ladder with its loads). Both capacitors now meet at t16, sized for the 0.6/1.15 ratio with the comparators' load counted, which gives 0.487 at 1 MHz against 0.496 at DC.
+
+## Soft start: overshoot at wake-up
+With a one-pole 250 ns soft start, the ramp's initial slope needs about ten units at once, and the code also counted up while vgl was still settling, so vout overshot to 1.6 V at tt and a 20 uA load took microseconds to bring it back. The soft start now waits about 200 ns for vgl and rises through two poles, so that it starts with zero slope. Its capacitors are 4 pF each, because the dead-zone comparators kick vref_ss at every clock edge.
+
+## Dead-zone comparators: kickback moved the trip points by tens of millivolts
+The pmos StrongARM's tail swings about 1 V when evaluation starts, which kicked tap_lo by up to 90 mV and vref_ss by 20 mV in the whole-circuit run at tt, and corrupted the decisions. Equal RC filters at the inputs made the kick common-mode at the gates but still left trip errors of 10 to 30 mV, because the ladder taps and vref_ss relax differently. An nmos-input version kicked the taps by 200 mV through the drains' swing and was dropped. The comparator now has a static pmos preamplifier with resistor loads, so the kick lands on two equal nodes, and small latch input devices. At tt the dead-zone edges sit within 3.6 mV of 1.21 and 1.19 V (dz_offset bench, nominal). At ss and ff the decisions still change from clock to clock with 5 mV of input, which is open.
+
+## Dead-zone comparators: the latch's state biased the next decision
+A latch driven straight from the StrongARM's outputs loads them differently according to its state, which gave 1 to 10 mV of hysteresis (1 mV and 3 mV steps at tt and ff). Each output now drives an inverter of its own, and the latch sits behind them.
+
+## Assist switch: the cascode's kick on vgl starved the switch
+With the switch on the vin side, the cascode's source jumped by 1.2 V at each firing and its 2,880 um of gate kicked vgl up by 0.28 V, so the APS delivered almost nothing and vout fell to -4.8 V after the step (whole-circuit run at tt). The cascode now sits on the vin side with its source fixed, and the switch on the vout side. Without the switch's degeneration the current rose to 13.8 mA at tt, so the cascode went from 120 to 90 unit fingers (7.7, 10.0 and 11.8 mA at ss, tt and ff).
+
+## Assist comparator: tail at a fifth of its current at ss
+MRC at l=20 was several megohms at ss and -40 C, so the tail gate was still settling 0.4 us after arm and the tail ran at about a fifth of its current on the ramp. MRC is now l=4.
+
+## Assist comparator: hold switch nearly off at ss
+A single pfet is near threshold once vbp_a falls below 0.9 V, which left the tail gate 76 to 100 mV from vbp_a. The hold switch is now an lvt transmission gate.
+
+## Assist comparator: tail dead 1 us after enable (DR-6)
+The soft start pushes about 0.24 pC through CP into vbp_a, which ib_ast alone took microseconds to remove (tail current 0 at ss and 0.027 uA at tt, 1 us after en). A weak sink of about one ib_ast now pulls on vbp_a while arm is low (1.21 uA at ss, 2.98 uA at tt, 4.48 uA at ff). A stronger sink moved the test-mode trip point by 10 to 21 mV.
+
+## Assist comparator: false firing while its bias starts
+While the tail is still dead, the output node floats and can sit high, so the APS fired as soon as arm rose. A latch in assist_driver now enables firing only after the comparator output has been low once since arming.
+
+## Assist comparator: current mirrors of unequal widths in weak inversion
+At ss and -40 C a w=1 against w=0.5 pfet mirror gave 1.08 times instead of 2, so the comparator never fired at ss. Every ratio is now built from whole copies of one device.
+
+## Assist comparator: delay above 2 ns
+On the 20 mV/ns ramp through the ladder the comparator fires 4.7, 5.3 and 4.2 ns after vout crosses 1.150 V at tt, ss and ff (assist_delay bench), against 2 ns. Five recorded attempts changed the topology and sizes. The delay follows the static tail current: a tail of six units reaches 2.2 and 1.9 ns at ss and ff but draws 3.0 uA at tt, which breaks the 3 uA row for the whole assist path. This stays open.
