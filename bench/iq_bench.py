@@ -5,13 +5,10 @@ driven by the inputs that the controller saw in that run."""
 
 import os
 import re
-import resource
-import subprocess
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.getcwd())
+from bench.command import Inputs  # noqa: E402
 from measure.waveform import MeasureError, read_wrdata, window_mean  # noqa: E402
 
 LOAD = 20e-6
@@ -20,7 +17,6 @@ WINDOW = (2e-6, 3e-6)
 OUTPUT_LOAD = "2f"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 GATES = "build/synth/ldo_ctrl.sp"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
 INPUTS = ["clk", "en", "test", "above", "below", "flag"]
 
 WHOLE = """
@@ -53,12 +49,6 @@ wrdata whole.dat i(vsup) i(vina_meter) i(vrefs) v(clk) v(en) v(test) v(xdut.abov
 .end
 """
 
-
-def fail(message):
-    print(f"iq_bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
 def expand(path, root):
     """Inline .include lines, with $ROOT replaced, as signoff does for a deck."""
     lines = []
@@ -69,21 +59,6 @@ def expand(path, root):
             lines.append(expand(found.group(1), root) if found else line.rstrip("\n"))
     return "\n".join(lines)
 
-
-def run_ngspice(folder, name, deck):
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|failed!", log):
-        fail(f"ngspice failed in {name}; see {name}.log")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-
-
 def pwl(time, value, tolerance):
     """A PWL source text of a recorded waveform, keeping the points that matter."""
     keep = [0]
@@ -93,8 +68,7 @@ def pwl(time, value, tolerance):
     keep.append(len(time) - 1)
     return " ".join(f"{time[i]:.12e} {value[i]:.5f}" for i in keep)
 
-
-def controller_deck(header, root, data, vdd):
+def controller_deck(header, data, vdd):
     with open(GATES) as handle:
         gates = handle.read()
     ports = re.search(r"(?m)^\.subckt\s+ldo_ctrl_gates\s+(.*)$", gates).group(1).split()
@@ -106,35 +80,24 @@ def controller_deck(header, root, data, vdd):
     outputs = [port for port in ports[2:] if port not in INPUTS]
     lines += [f"cl_{port} {port} 0 {OUTPUT_LOAD}" for port in outputs]
     lines.append(f"xctrl {' '.join(ports)} ldo_ctrl_gates")
-    lines += [".control", "save i(vpwr)", f"tran 0.1n {STOP}",
+    lines += [".control", "save i(vpwr)", f"tran 0.5n {STOP}",
               "set wr_singlescale", "set wr_vecnames", "wrdata ctrl.dat i(vpwr)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
-
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = handle.read()
-        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-            netlist = handle.read()
-    except (KeyError, OSError) as error:
-        fail(f"run it from signoff: {error}")
+    run = Inputs("iq_bench")
     if not os.path.exists(GATES):
-        fail(f"{GATES} is missing; run make synth")
-    root = os.getcwd()
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+        run.fail(f"{GATES} is missing; run make synth")
 
-    top = "\n".join(expand(os.path.join(root, "ip", name), root) for name in ("assist_core.spice", "ldo_top.spice"))
-    whole = f"iq whole circuit at 20 uA\n{header}\n{netlist}\n{top}\n" + WHOLE.format(load=LOAD, stop=STOP)
-    cpu_whole = run_ngspice(folder, "whole", whole)
+    top = "\n".join(expand(os.path.join(run.root, "ip", name), run.root)
+                    for name in ("assist_core.spice", "ldo_top.spice"))
+    whole = f"iq whole circuit at 20 uA\n{run.header}\n{run.netlist}\n{top}\n" + WHOLE.format(load=LOAD, stop=STOP)
+    _, cpu_whole = run.ngspice("whole", whole)
 
     try:
         names = ["i(vsup)", "i(vina_meter)", "i(vrefs)", "v(clk)", "v(en)", "v(test)",
                  "v(xdut.above)", "v(xdut.below)", "v(flag)"]
-        data = read_wrdata(os.path.join(folder, "whole.dat"), names)
+        data = read_wrdata(os.path.join(run.folder, "whole.dat"), names)
         t = data["time"]
         supply = -window_mean(t, data["i(vsup)"], *WINDOW)
         reference = -window_mean(t, data["i(vrefs)"], *WINDOW)
@@ -143,14 +106,14 @@ def main():
         for name, column in zip(INPUTS, names[3:]):
             replay[name] = data[column]
     except MeasureError as error:
-        fail(str(error))
+        run.fail(str(error))
 
-    cpu_ctrl = run_ngspice(folder, "ctrl", controller_deck(header, root, replay, vdd))
+    _, cpu_ctrl = run.ngspice("ctrl", controller_deck(run.header, replay, run.vdd))
     try:
-        ctrl = read_wrdata(os.path.join(folder, "ctrl.dat"), ["i(vpwr)"])
+        ctrl = read_wrdata(os.path.join(run.folder, "ctrl.dat"), ["i(vpwr)"])
         controller = -window_mean(ctrl["time"], ctrl["i(vpwr)"], *WINDOW)
     except MeasureError as error:
-        fail(str(error))
+        run.fail(str(error))
 
     analog = supply + reference - LOAD
     print(f"iq_analog_ua = {analog * 1e6:.3f}")
@@ -159,7 +122,6 @@ def main():
     print(f"iq_assist_ua = {assist * 1e6:.3f}")
     print(f"cpu_whole_s = {cpu_whole:.1f}")
     print(f"cpu_controller_s = {cpu_ctrl:.1f}")
-
 
 if __name__ == "__main__":
     main()

@@ -9,18 +9,17 @@ sample's own temperature and supply with that code and with code 16.
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+from bench.command import Inputs  # noqa: E402
 from trim import CODES, Sweep, choose_code  # noqa: E402
 
 FORCED_V = 1.150
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 FIXTURE = """
 .include {root}/ip/assist_core.spice
@@ -38,51 +37,36 @@ cflag flag 0 50f
 """
 
 
-def fail(message):
-    print(f"trim_bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def header_at(text, temp, vdd):
+def header_at(run, text, temp, vdd):
     text, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
     text, vdds = re.subn(r"(?m)^\.param vdd=\S+", f".param vdd={vdd}", text)
     if temps != 1 or vdds != 1:
-        fail("the header has no single .temp and .param vdd line to rewrite")
+        run.fail("the header has no single .temp and .param vdd line to rewrite")
     return text
 
 
-def run_ngspice(folder, name, deck):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|failed!", log):
-        fail(f"ngspice failed in {name}; see {name}.log")
-    return log
+def set_trim(deck, code, level):
+    deck += [f"alter vtrim{bit} dc = {level if (code >> bit) & 1 else 0.0}" for bit in range(5)]
 
 
-def tester_sweep(folder, header, netlist, root):
+def tester_sweep(run, header):
     """The tester holds vout and steps trim; each code is read once settled, as an operating point."""
     enable = "ven ens 0 {vdd}"
-    deck = [f"trim tester sequence\n{header}\n{netlist}\n{FIXTURE.format(root=root, enable=enable)}",
+    deck = [f"trim tester sequence\n{header}\n{run.netlist}\n{FIXTURE.format(root=run.root, enable=enable)}",
             f"vforce force 0 {FORCED_V}\nrforce force vout 1"]
     deck += [f"vtrim{bit} trim{bit} 0 0" for bit in range(5)]
     deck.append(".control")
     for code in range(CODES):
-        for bit in range(5):
-            deck.append(f"alter vtrim{bit} dc = {TRIM_VDD if (code >> bit) & 1 else 0.0}")
+        set_trim(deck, code, TRIM_VDD)
         deck.append("op")
         deck.append(f"echo read{code} = $&v(flag)")
     deck.append(".endc\n.end\n")
-    log = run_ngspice(folder, "sweep", "\n".join(deck))
+    log, _ = run.ngspice("sweep", "\n".join(deck))
     flag = []
     for code in range(CODES):
         found = re.search(rf"(?m)^read{code} = (\S+)", log)
         if not found:
-            fail(f"no flag reading for code {code}; see sweep.log")
+            run.fail(f"no flag reading for code {code}; see sweep.log")
         flag.append(int(float(found.group(1)) > 0.5 * TRIM_VDD))
     return Sweep(code=np.arange(CODES), vout_v=np.full(CODES, FORCED_V), flag=np.array(flag))
 
@@ -96,53 +80,39 @@ def write_sweep(path, sweep, corner):
             handle.write(f"{code},{vout:.4f},{flag}\n")
 
 
-def thresholds(folder, header, netlist, root, vdd, codes):
+def thresholds(run, codes):
     """DC trip of vout, falling, for each code."""
     enable = "ven ens 0 {vdd}"
-    deck = [f"trim threshold\n{header}\n{netlist}\n{FIXTURE.format(root=root, enable=enable)}",
+    deck = [f"trim threshold\n{run.header}\n{run.netlist}\n{FIXTURE.format(root=run.root, enable=enable)}",
             "vforce force 0 1.2\nrforce force vout 1"]
     deck += [f"vtrim{bit} trim{bit} 0 0" for bit in range(5)]
     deck.append(".control\nsave v(flag) v(vout)")
     for index, code in enumerate(codes):
-        for bit in range(5):
-            deck.append(f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0.0}")
+        set_trim(deck, code, run.vdd)
         deck.append("dc vforce 1.20 1.10 -0.002")
-        deck.append(f"meas dc coarse{index} when v(flag)={0.5 * vdd} rise=1")
+        deck.append(f"meas dc coarse{index} when v(flag)={0.5 * run.vdd} rise=1")
         deck.append(f"let top = coarse{index} + 0.0025")
         deck.append(f"let bottom = coarse{index} - 0.0005")
         deck.append("dc vforce $&top $&bottom -0.00002")
-        deck.append(f"meas dc trip{index} when v(flag)={0.5 * vdd} rise=1")
+        deck.append(f"meas dc trip{index} when v(flag)={0.5 * run.vdd} rise=1")
     deck.append(".endc\n.end\n")
-    log = run_ngspice(folder, "threshold", "\n".join(deck))
+    log, _ = run.ngspice("threshold", "\n".join(deck))
     trips = []
     for index in range(len(codes)):
         found = re.search(rf"(?m)^trip{index}\s*=\s*(\S+)", log)
         if not found:
-            fail(f"no flag crossing for code {codes[index]}; see threshold.log")
+            run.fail(f"no flag crossing for code {codes[index]}; see threshold.log")
         trips.append(float(found.group(1)))
     return trips
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = handle.read()
-        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-            netlist = handle.read()
-    except (KeyError, OSError) as error:
-        fail(f"run it from signoff: {error}")
-    root = os.getcwd()
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-
-    sweep = tester_sweep(folder, header_at(header, TRIM_TEMP, TRIM_VDD), netlist, root)
-    write_sweep(os.path.join(folder, "sweep.csv"), sweep, corner)
+    run = Inputs("trim_bench")
+    sweep = tester_sweep(run, header_at(run, run.header, TRIM_TEMP, TRIM_VDD))
+    write_sweep(os.path.join(run.folder, "sweep.csv"), sweep, run.corner)
     code = choose_code(sweep)
 
-    trimmed, untrimmed = thresholds(folder, header, netlist, root, vdd, [code, 16])
+    trimmed, untrimmed = thresholds(run, [code, 16])
     print(f"code = {code}")
     print(f"offset_mv = {abs(trimmed - FORCED_V) * 1e3:.3f}")
     print(f"offset_untrimmed_mv = {abs(untrimmed - FORCED_V) * 1e3:.3f}")

@@ -93,26 +93,9 @@ module ldo_ctrl (
     if (!run)                below_seen <= 1'b0;
     else if (below && !test) below_seen <= 1'b1;
 
-  // A flag that reads high at four clock edges in a row while vout is above the dead zone
-  // comes from a comparator whose tail CP has pushed off, which leaves its output high.
-  // Disarming then ties the tail gate back to its bias. The short flag pulses of a recovery
-  // are caught by the latch but seldom read high at an edge, so they do not disarm.
-  logic [1:0] flag_level;
-  logic [1:0] stuck_count;
-
-  always_ff @(posedge clk or negedge run)
-    if (!run) flag_level <= 2'b00;
-    else      flag_level <= {flag_level[0], flag};
-
-  always_ff @(posedge clk or negedge run)
-    if (!run)                          stuck_count <= 2'd0;
-    else if (!(flag_level[1] && above)) stuck_count <= 2'd0;
-    else if (stuck_count != 2'd3)       stuck_count <= stuck_count + 2'd1;
-
   always_ff @(posedge clk or negedge run)
     if (!run)                                arm <= 1'b0;
     else if (test)                           arm <= 1'b0;
-    else if (stuck_count == 2'd3)            arm <= 1'b0;
     else if (below_seen && !above && !below) arm <= 1'b1;
 
 endmodule

@@ -90,8 +90,6 @@ module tb_ldo_ctrl;
   bit ref_arm;
   bit ref_below_seen;
   bit ref_ready;
-  bit [1:0] ref_level;
-  int ref_stuck;
 
   always @(posedge flag) ref_pulse = 1'b1;
 
@@ -99,8 +97,6 @@ module tb_ldo_ctrl;
     ref_pulse = 1'b0;
     ref_enable = '0;
     {ref_caught, ref_stage, ref_synced, ref_arm, ref_below_seen, ref_ready} = '0;
-    ref_level = '0;
-    ref_stuck = 0;
     ref_hold = 0;
     ref_code = 0;
   end
@@ -126,15 +122,12 @@ module tb_ldo_ctrl;
         ref_code = ref_code == 0 ? 0 : ref_code - 1;
 
       if (test) ref_arm = 1'b0;
-      else if (ref_stuck == 3) ref_arm = 1'b0;
       else if (ref_below_seen && !above && !below) ref_arm = 1'b1;
-      ref_stuck = !(ref_level[1] && above) ? 0 : (ref_stuck == 3 ? 3 : ref_stuck + 1);
       if (below && !test) ref_below_seen = 1'b1;
 
       ref_hold = boost ? 2 : (ref_hold > 0 ? ref_hold - 1 : 0);
     end
 
-    ref_level = ref_enable[1] ? {ref_level[0], flag} : 2'b00;
     ref_caught = flag ? 1'b1 : (ref_stage ? 1'b0 : caught_now);
     ref_synced = ref_stage;
     ref_stage = caught_now;
@@ -305,20 +298,6 @@ module tb_ldo_ctrl;
     #2 flag_pulse(1.5);
     after_edges(4);
     check("boost once the flag was seen low", code_of(on) >= previous_code + 2, 1);
-
-    // a flag that stays high while vout sits above the dead zone disarms the assist
-    set_zone(1'b0, 1'b0);
-    after_edges(2);
-    flag = 1'b1;
-    set_zone(1'b1, 1'b0);
-    after_edges(3);
-    check("armed through short contradictions", arm, 1);
-    after_edges(5);
-    check("disarmed by a flag stuck high above the dead zone", arm, 0);
-    flag = 1'b0;
-    set_zone(1'b0, 1'b0);
-    after_edges(2);
-    check("rearmed in the dead zone", arm, 1);
 
     // random sequence against the reference model
     en = 1'b0;

@@ -42,7 +42,16 @@ The compensation capacitors sat at the two ends of the 44 kohm middle section, w
 With a one-pole 250 ns soft start, the ramp's initial slope needs about ten units at once, and the code also counted up while vgl was still settling, so vout overshot to 1.6 V at tt and a 20 uA load took microseconds to bring it back. The soft start now waits about 200 ns for vgl and rises through two poles, so that it starts with zero slope. Its capacitors are 4 pF each, because the dead-zone comparators kick vref_ss at every clock edge.
 
 ## Dead-zone comparators: kickback moved the trip points by tens of millivolts
-The pmos StrongARM's tail swings about 1 V when evaluation starts, which kicked tap_lo by up to 90 mV and vref_ss by 20 mV in the whole-circuit run at tt, and corrupted the decisions. Equal RC filters at the inputs made the kick common-mode at the gates but still left trip errors of 10 to 30 mV, because the ladder taps and vref_ss relax differently. An nmos-input version kicked the taps by 200 mV through the drains' swing and was dropped. The comparator now has a static pmos preamplifier with resistor loads, so the kick lands on two equal nodes, and small latch input devices. At tt the dead-zone edges sit within 3.6 mV of 1.21 and 1.19 V (dz_offset bench, nominal). At ss and ff the decisions still change from clock to clock with 5 mV of input, which is open.
+The pmos StrongARM's tail swings about 1 V when evaluation starts, which kicked tap_lo by up to 90 mV and vref_ss by 20 mV in the whole-circuit run at tt, and corrupted the decisions. Equal RC filters at the inputs made the kick common-mode at the gates but still left trip errors of 10 to 30 mV, because the ladder taps and vref_ss relax differently. An nmos-input version kicked the taps by 200 mV through the drains' swing and was dropped. The comparator now has a static pmos preamplifier with resistor loads, so the kick lands on two equal nodes, and small latch input devices.
+
+## Dead-zone comparators: preamplifier resistors a third of their value
+The load and bias resistors were drawn 100 and 330 um long at 0.35 um width, about 91 kohm and 300 kohm instead of 300 kohm and 1 megohm, so the preamplifier's gain was near 1.3 and it drew about 4.5 uA. They are now 330 and 1100 um long.
+
+## Dead-zone comparators: both outputs set and reset the latch at once
+The pmos core resets both outputs low, and both rise together before the latch splits them. Inverters that tripped at half of vin saw both rise, set and reset the latch at once, and left its state to whichever released last, so at 1.95 V both comparators read inp above inn with 5 mV the other way (dz_offset bench at ff). The first inverters now trip near three quarters of vin. At tt the edges then sit within 0.03 mV of 1.21 and 1.19 V, while ss and ff still show -8 and +9 to +30 mV (dz_offset bench, nominal devices), which is open.
+
+## Steady bench: the loop runs away at 1.95 V (open)
+In the 1 mA window at 1.95 V vout rose to 1.8 V and later fell below zero (steady bench at tt). The likely cause is that a fast rise of vout pushes the assist comparator's tail gate off through CP, its output then sits high, and the armed APS and the boosted code drive vout further up. A controller change that disarmed the assist when the flag read high at four clock edges in a row above the dead zone was tried and taken out again: in the transient bench at tt the APS relaxation after the step read as a stuck flag, the assist was disarmed mid-recovery and vout fell to -3.6 V (undershoot_mv 4833). The comparator itself must fail safe, with its output low when its tail is off. This stays open, and the steady rows are pending.
 
 ## Dead-zone comparators: the latch's state biased the next decision
 A latch driven straight from the StrongARM's outputs loads them differently according to its state, which gave 1 to 10 mV of hysteresis (1 mV and 3 mV steps at tt and ff). Each output now drives an inverter of its own, and the latch sits behind them.
