@@ -14,6 +14,8 @@ from measure.waveform import MeasureError, read_wrdata, window_mean  # noqa: E40
 LOAD = 20e-6
 STOP = 3e-6
 WINDOW = (2e-6, 3e-6)
+REPLAY_FROM = 1.7e-6
+REPLAY_EN = 50e-9
 OUTPUT_LOAD = "2f"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 GATES = "build/synth/ldo_ctrl.sp"
@@ -69,20 +71,31 @@ def pwl(time, value, tolerance):
     return " ".join(f"{time[i]:.12e} {value[i]:.5f}" for i in keep)
 
 def controller_deck(header, data, vdd):
+    """The controller alone from REPLAY_FROM on, with en raised again at the start.
+
+    Its state in the window is that of a 20 uA limit cycle either way, and replaying only the
+    last 1.3 us takes less than half the CPU time of the whole 3 us.
+    """
     with open(GATES) as handle:
         gates = handle.read()
     ports = re.search(r"(?m)^\.subckt\s+ldo_ctrl_gates\s+(.*)$", gates).group(1).split()
     lines = ["controller as kit cells", header,
              f".include {os.path.join(os.environ['PDK_ROOT'], CELLS)}", gates,
              "vpwr vpwr 0 {vdd}"]
+    later = data["time"] >= REPLAY_FROM
+    time = data["time"][later] - REPLAY_FROM
     for name in INPUTS:
-        lines.append(f"v{name} {name} 0 pwl({pwl(data['time'], data[name], 0.01 * vdd)})")
+        if name == "en":
+            lines.append(f"ven en 0 pwl(0 0 {REPLAY_EN:.3e} 0 {REPLAY_EN + 0.1e-9:.4e} {vdd})")
+            continue
+        lines.append(f"v{name} {name} 0 pwl({pwl(time, data[name][later], 0.01 * vdd)})")
     outputs = [port for port in ports[2:] if port not in INPUTS]
     lines += [f"cl_{port} {port} 0 {OUTPUT_LOAD}" for port in outputs]
     lines.append(f"xctrl {' '.join(ports)} ldo_ctrl_gates")
-    lines += [".control", "save i(vpwr)", f"tran 0.5n {STOP}",
+    lines += [".control", "save i(vpwr)", f"tran 0.5n {STOP - REPLAY_FROM:.4e}",
               "set wr_singlescale", "set wr_vecnames", "wrdata ctrl.dat i(vpwr)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
 
 def main():
     run = Inputs("iq_bench")
@@ -111,7 +124,7 @@ def main():
     _, cpu_ctrl = run.ngspice("ctrl", controller_deck(run.header, replay, run.vdd))
     try:
         ctrl = read_wrdata(os.path.join(run.folder, "ctrl.dat"), ["i(vpwr)"])
-        controller = -window_mean(ctrl["time"], ctrl["i(vpwr)"], *WINDOW)
+        controller = -window_mean(ctrl["time"], ctrl["i(vpwr)"], *(edge - REPLAY_FROM for edge in WINDOW))
     except MeasureError as error:
         run.fail(str(error))
 
