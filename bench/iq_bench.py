@@ -91,7 +91,7 @@ def controller_deck(header, data, vdd):
         lines.append(f"v{name} {name} 0 pwl({pwl(time, data[name][later], 0.01 * vdd)})")
     outputs = [port for port in ports[2:] if port not in INPUTS]
     lines += [f"cl_{port} {port} 0 {OUTPUT_LOAD}" for port in outputs]
-    lines.append(f"xctrl {' '.join(ports)} ldo_ctrl_gates")
+    lines.append(f"xctrl {' '.join(['vpwr', '0'] + ports[2:])} ldo_ctrl_gates")
     lines += [".control", "save i(vpwr)", f"tran 0.5n {STOP - REPLAY_FROM:.4e}",
               "set wr_singlescale", "set wr_vecnames", "wrdata ctrl.dat i(vpwr)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
