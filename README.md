@@ -31,8 +31,8 @@ output capacitance); ff at 1.95 V and 85 C with low ones (178 pF).
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
 | Undershoot, 20 uA to 4 mA in 2 ns (undershoot_typ) | 180 mV at tt | 157.8 mV | | | met |
-| Undershoot at every corner, extracted core (undershoot) | 180 mV | 157.8 mV | 196.9 mV | 156.2 mV | open: ss, and no layout |
-| Recovery into the dead zone | 1.5 us | 1.27 us | 1.88 us | 1.73 us | open: ss and ff |
+| Undershoot at every corner, extracted core (undershoot) | 180 mV | 157.8 mV | 196.9 mV * | 156.2 mV | open: ss, and no layout |
+| Recovery into the dead zone | 1.5 us | 1.27 us | 1.88 us * | 1.73 us | open: ss and ff |
 | Wake-up to within 2 % at 20 uA | 2 us | 1.57 us | not settled by the step | 1.12 us | open: ss |
 | Mean DC error, 20 uA to 4 mA, 1.5 and 1.95 V | 24 mV | 146 / 730 mV | 77 / 700 mV | 126 / 552 mV | open |
 | Assist firings under steady 20 uA and 4 mA | 0 | 2 / 1 | 1 / 2 | 2 / 2 | open |
@@ -44,7 +44,7 @@ output capacitance); ff at 1.95 V and 85 C with low ones (178 pF).
 | Flow slack and violations | 0 | | | | not built |
 | Model undershoot within 15 % of the transistors | 15 % | | | | not built |
 
-The mean DC error lists 1.5 V and 1.95 V. Stretch rows, which gate nothing: undershoot 120 mV (not met),
+The mean DC error lists 1.5 V and 1.95 V. * The ss transient run printed these figures, but because its wake-up failed the measurement exited with an error, so signoff counts that run as giving no value. Stretch rows, which gate nothing: undershoot 120 mV (not met),
 untrimmed assist threshold (up to 26.4 mV in the sample runs that trimmed), dead-zone edge offsets over 30
 samples at tt (upper edge -17.1 mV mean and 10.9 mV sigma, lower edge +4.5 mV mean and 10.5 mV sigma,
 from the 10 samples whose run measured both edges), and the model rows (not built).
