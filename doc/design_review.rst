@@ -37,8 +37,8 @@ another run is named.
      - high
      - The register clock is gated by sky130_fd_sc_hd__dlclkp and opens only when a shift is due.
      - iq bench with the synthesised controller as kit transistors under the activity of the same
-       run: 31.0 uA of analog share at tt; the controller's share was not measured in that run, because
-       its ground floated in the replay deck (mended afterwards, see ``doc/failures.md``). The flow run is not built yet.
+       run: 47.5 uA at tt, of which 16.5 uA is the controller (met; iq bench rerun alone on commit
+       9bbcb60 after its replay deck's ground was mended, see ``doc/failures.md``). The flow run is not built yet.
    * - DR-4
      - ss, 1.5 V, -40 C: the comparator delay was quoted for a step, and the trim tree adds delay,
        which put the undershoot at 197 mV.

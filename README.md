@@ -38,13 +38,13 @@ output capacitance); ff at 1.95 V and 85 C with low ones (178 pF).
 | Assist firings under steady 20 uA and 4 mA | 0 | 2 / 1 | 1 / 2 | 2 / 2 | open |
 | Phase margin of the drive_bias loop | 60 deg | 88.3 deg | 88.5 deg | 90.3 deg | met |
 | Quiescent current of the assist path | 3 uA at tt | 1.20 uA | | | met |
-| Quiescent current of the macro beyond 20 uA | 80 uA at tt | 31.0 uA analog, controller share not measured (see below) | | | met in that run on the analog share alone |
+| Quiescent current of the macro beyond 20 uA | 80 uA at tt | 47.5 uA (31.0 analog, 16.5 controller) ** | | | met |
 | Assist threshold after trim, 30 samples, -40 and 85 C | 4 mV | | | | open: 141 of 180 sample runs have an untrimmed threshold outside the trim range; the other 39 trim to 0.25 to 8.7 mV |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met (Icarus) |
 | Flow slack and violations | 0 | | | | not built |
 | Model undershoot within 15 % of the transistors | 15 % | | | | not built |
 
-The mean DC error lists 1.5 V and 1.95 V. * The ss transient run printed these figures, but because its wake-up failed the measurement exited with an error, so signoff counts that run as giving no value. Stretch rows, which gate nothing: undershoot 120 mV (not met),
+The mean DC error lists 1.5 V and 1.95 V. * The ss transient run printed these figures, but because its wake-up failed the measurement exited with an error, so signoff counts that run as giving no value. ** From `signoff sim signoff/ldo.toml iq --corner tt` on commit 9bbcb60, after the controller's ground in the replay deck was mended (in the CI run the controller's share read -0.011 uA and the row was met on the analog share alone). Stretch rows, which gate nothing: undershoot 120 mV (not met),
 untrimmed assist threshold (up to 26.4 mV in the sample runs that trimmed), dead-zone edge offsets over 30
 samples at tt (upper edge -17.1 mV mean and 10.9 mV sigma, lower edge +4.5 mV mean and 10.5 mV sigma,
 from the 10 samples whose run measured both edges), and the model rows (not built).
@@ -80,7 +80,7 @@ reaches 2.2 and 1.9 ns at ss and ff but draws 3.0 uA at tt, over the 3 uA row fo
 ### Run time
 
 `.ci/run` on the clean clone of fc3a27d took 24 minutes of wall time on 8 cores (1,446 s for the sign-off
-run, 122 CPU-minutes in all). The longest bench is iq: 142 CPU-seconds for the whole circuit and 1,013 for the controller alone, against the 15 CPU-minutes that the plan allows. In that run the controller's ground was left floating in the replay deck, so its share read -0.011 uA; the deck was mended after the run, and the mended bench was not run again in CI. A transient run (5 us) took about
+run, 122 CPU-minutes in all). The longest bench is iq: 142 CPU-seconds for the whole circuit and 1,013 for the controller alone (129 and 1,029 in the rerun of the mended bench), over the 15 CPU-minutes that the plan allows. A transient run (5 us) took about
 3.8 CPU-minutes and a steady run (7 us) about 5 CPU-minutes, within the plan's 1 CPU-minute per simulated
 microsecond. Each of the trim bench's 180 runs takes about 20 CPU-seconds. (CPU times of single runs were
 read from the process table every 10 s during that run.)

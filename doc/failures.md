@@ -78,4 +78,4 @@ At ss and -40 C a w=1 against w=0.5 pfet mirror gave 1.08 times instead of 2, so
 On the 20 mV/ns ramp through the ladder the comparator fires 4.7, 5.3 and 4.2 ns after vout crosses 1.150 V at tt, ss and ff (assist_delay bench), against 2 ns. Five recorded attempts changed the topology and sizes. The delay follows the static tail current: a tail of six units reaches 2.2 and 1.9 ns at ss and ff but draws 3.0 uA at tt, which breaks the 3 uA row for the whole assist path. This stays open.
 
 ## iq bench: the controller's ground was left floating
-The replay deck tied the synthesised controller's vgnd port to a node of that name and not to ground, so its supply current read -0.011 uA in the CI run of fc3a27d, and iq_macro_ua (30.97 uA) counted the analog share alone. The instance now ties vgnd to ground. The iq bench was run again alone afterwards (see the README).
+The replay deck tied the synthesised controller's vgnd port to a node of that name and not to ground, so its supply current read -0.011 uA in the CI run of fc3a27d, and iq_macro_ua (30.97 uA) counted the analog share alone. The instance now ties vgnd to ground. The iq bench run again alone on 9bbcb60 gave 16.5 uA for the controller and 47.5 uA for the macro.
