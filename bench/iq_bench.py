@@ -51,6 +51,7 @@ wrdata whole.dat i(vsup) i(vina_meter) i(vrefs) v(clk) v(en) v(test) v(xdut.abov
 .end
 """
 
+
 def expand(path, root):
     """Inline .include lines, with $ROOT replaced, as signoff does for a deck."""
     lines = []
@@ -61,6 +62,7 @@ def expand(path, root):
             lines.append(expand(found.group(1), root) if found else line.rstrip("\n"))
     return "\n".join(lines)
 
+
 def pwl(time, value, tolerance):
     """A PWL source text of a recorded waveform, keeping the points that matter."""
     keep = [0]
@@ -70,11 +72,12 @@ def pwl(time, value, tolerance):
     keep.append(len(time) - 1)
     return " ".join(f"{time[i]:.12e} {value[i]:.5f}" for i in keep)
 
+
 def controller_deck(header, data, vdd):
     """The controller alone from REPLAY_FROM on, with en raised again at the start.
 
-    Its state in the window is that of a 20 uA limit cycle either way, and replaying only the
-    last 1.3 us takes less than half the CPU time of the whole 3 us.
+    Its state in the window is that of a 20 uA limit cycle either way. Replaying only the last
+    1.3 us was meant to shorten the run; the controller run still took about 1,030 CPU-seconds.
     """
     with open(GATES) as handle:
         gates = handle.read()
