@@ -22,8 +22,9 @@ module ldo_ctrl (
   assign run = enable_sync[1];
 
   // flag catch and synchroniser
-  // flag sets the catch flop asynchronously, so a pulse shorter than a clock
-  // period is held until the first synchroniser stage has taken it.
+  // flag sets the catch flop asynchronously and every rising edge clears it,
+  // so each clock period with a firing in it passes exactly one pulse to the
+  // synchroniser, however short the firing was.
   logic flag_caught;
   logic flag_stage;
   logic flag_synced;
@@ -32,7 +33,6 @@ module ldo_ctrl (
     .clk(clk),
     .en(en),
     .flag(flag),
-    .clear(flag_stage),
     .caught(flag_caught)
   );
 
@@ -43,6 +43,8 @@ module ldo_ctrl (
   // step decision
   // The flag boosts only once armed and after it has been seen low, so neither the
   // soft start nor a comparator whose tail has not yet started can run the code up.
+  // A boost is taken only while vout is still below the dead zone, because a firing
+  // still in the synchroniser when vout has recovered would leave surplus units.
   logic [1:0] hold;
   logic boost_ready;
   logic up_two;
@@ -55,9 +57,9 @@ module ldo_ctrl (
     else if (!arm)         boost_ready <= 1'b0;
     else if (!flag_synced) boost_ready <= 1'b1;
 
-  assign up_two   = flag_synced && boost_ready;
+  assign up_two   = flag_synced && boost_ready && below && !above;
   assign up_one   = !up_two && below && !above;
-  assign down_one = !up_two && above && !below && hold == 2'd0;
+  assign down_one = above && !below && hold == 2'd0;
 
   // down-step hold after a boost
   always_ff @(posedge clk or negedge run)

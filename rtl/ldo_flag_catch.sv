@@ -2,13 +2,8 @@ module ldo_flag_catch (
   input  logic clk,
   input  logic en,
   input  logic flag,
-  input  logic clear,
   output logic caught
 );
-
-  logic next_caught;
-
-  assign next_caught = caught && !clear;
 
 `ifdef SKY130_CELLS
   // preset wins in this cell, so en gates the set to let en low clear it
@@ -18,7 +13,7 @@ module ldo_flag_catch (
 
   sky130_fd_sc_hd__dfbbp_1 catch_flop (
     .CLK(clk),
-    .D(next_caught),
+    .D(1'b0),
     .SET_B(set_n),
     .RESET_B(en),
     .Q(caught)
@@ -27,7 +22,7 @@ module ldo_flag_catch (
   always_ff @(posedge clk or negedge en or posedge flag)
     if (!en)       caught <= 1'b0;
     else if (flag) caught <= 1'b1;
-    else           caught <= next_caught;
+    else           caught <= 1'b0;
 `endif
 
 endmodule

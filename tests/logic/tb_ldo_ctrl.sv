@@ -109,7 +109,7 @@ module tb_ldo_ctrl;
     ref_pulse = 1'b0;
 
     if (ref_enable[1]) begin
-      boost = ref_synced && ref_ready;
+      boost = ref_synced && ref_ready && below && !above;
       if (!ref_arm) ref_ready = 1'b0;
       else if (!ref_synced) ref_ready = 1'b1;
       if (test)
@@ -128,7 +128,7 @@ module tb_ldo_ctrl;
       ref_hold = boost ? 2 : (ref_hold > 0 ? ref_hold - 1 : 0);
     end
 
-    ref_caught = flag ? 1'b1 : (ref_stage ? 1'b0 : caught_now);
+    ref_caught = flag;
     ref_synced = ref_stage;
     ref_stage = caught_now;
     ref_enable = {ref_enable[0], 1'b1};
@@ -173,7 +173,7 @@ module tb_ldo_ctrl;
     end
     check("arm stays high", arm, 1);
 
-    // single flag pulse between edges
+    // single flag pulse between edges gives one boost
     set_zone(1'b0, 1'b1);
     after_edges(1);
     previous_code = code_of(on);
@@ -183,20 +183,43 @@ module tb_ldo_ctrl;
     after_edges(1);
     check("flag latency, second clock", code_of(on), previous_code + 2);
     after_edges(1);
-    check("boost, first clock", code_of(on), previous_code + 4);
+    check("one boost", code_of(on), previous_code + 4);
+    after_edges(1);
+    check("no second boost from one pulse", code_of(on), previous_code + 5);
     set_zone(1'b1, 1'b0);
     after_edges(1);
-    check("boost, second clock", code_of(on), previous_code + 6);
+    check("down held, first clock", code_of(on), previous_code + 5);
     after_edges(1);
-    check("down held, first clock", code_of(on), previous_code + 6);
-    after_edges(1);
-    check("down held, second clock", code_of(on), previous_code + 6);
-    after_edges(1);
-    check("down resumes", code_of(on), previous_code + 5);
+    check("down resumes after the hold", code_of(on), previous_code + 4);
 
-    // flag pulse train while above, as in recovery at ff
-    // The first two edges of the train still step down, because the flag has
-    // not passed the synchroniser yet.
+    // a firing whose boost arrives after vout is back in the dead zone
+    set_zone(1'b0, 1'b1);
+    after_edges(1);
+    previous_code = code_of(on);
+    #2 flag_pulse(1.5);
+    after_edges(1);
+    set_zone(1'b0, 1'b0);
+    after_edges(3);
+    check("no boost once in the dead zone", code_of(on), previous_code + 1);
+    set_zone(1'b1, 1'b0);
+    after_edges(1);
+    check("no hold without a boost", code_of(on), previous_code);
+
+    // a firing whose boost arrives after vout has passed above the dead zone
+    set_zone(1'b0, 1'b1);
+    after_edges(1);
+    previous_code = code_of(on);
+    #2 flag_pulse(1.5);
+    after_edges(1);
+    set_zone(1'b1, 1'b0);
+    after_edges(3);
+    check("no boost above the dead zone", code_of(on), previous_code - 2);
+
+    // flag pulse train while below, as in recovery at ff
+    // The first two edges of the train step by one, because the flag has not
+    // passed the synchroniser yet.
+    set_zone(1'b0, 1'b1);
+    after_edges(1);
     previous_code = code_of(on);
     fork
       repeat (20) begin
@@ -205,21 +228,33 @@ module tb_ldo_ctrl;
       end
       begin
         after_edges(2);
-        check("synchroniser latency", code_of(on), previous_code - 2);
+        check("synchroniser latency", code_of(on), previous_code + 2);
         boost_misses = 0;
         last_code = code_of(on);
         repeat (14) begin
           after_edges(1);
-          if (code_of(on) != last_code + 2) boost_misses++;
+          if (code_of(on) != last_code + 2 && last_code < 63) boost_misses++;
           last_code = code_of(on);
         end
         check("two up per clock under a pulse train", boost_misses, 0);
       end
     join
+    set_zone(1'b1, 1'b0);
     after_edges(6);
     previous_code = code_of(on);
     after_edges(1);
     check("down resumes after the train", code_of(on), previous_code - 1);
+
+    // a pulse train while above boosts nothing
+    previous_code = code_of(on);
+    fork
+      repeat (10) begin
+        flag_pulse(1.5);
+        #15.5;
+      end
+      after_edges(8);
+    join
+    check("pulse train above the dead zone", code_of(on), previous_code - 8);
 
     // saturation at both ends
     set_zone(1'b0, 1'b1);
@@ -295,9 +330,12 @@ module tb_ldo_ctrl;
     check("no boost from a flag stuck high", code_of(on), previous_code);
     flag = 1'b0;
     after_edges(4);
+    set_zone(1'b0, 1'b1);
+    after_edges(1);
+    previous_code = code_of(on);
     #2 flag_pulse(1.5);
-    after_edges(4);
-    check("boost once the flag was seen low", code_of(on) >= previous_code + 2, 1);
+    after_edges(3);
+    check("boost once the flag was seen low", code_of(on), previous_code + 4);
 
     // random sequence against the reference model
     en = 1'b0;
