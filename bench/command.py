@@ -8,6 +8,11 @@ import sys
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
 
+# An analysis that ngspice gives up on can still leave a plot and exit 0, and a value
+# echoed after it belongs to the previous plot, so each of these fails the bench.
+FAILED = re.compile(r"(?i)simulation(\(s\))? aborted|timestep too small|source stepping failed|"
+                    r"iteration limit reached|matrix is singular")
+
 
 class Inputs:
     """The run folder, corner and netlists that signoff hands a command bench."""
@@ -44,4 +49,7 @@ class Inputs:
             handle.write(log)
         if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|failed!", log):
             self.fail(f"ngspice failed in {name}; see {name}.log")
+        found = FAILED.search(log)
+        if found:
+            self.fail(f"ngspice reported '{found.group(0).strip()}' in {name}; see {name}.log")
         return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

@@ -1,4 +1,4 @@
-kouplassist-ldo transient: wake-up at 20 uA, then 20 uA to 4 mA in 2 ns at 3 us
+kouplassist-ldo transient: wake-up at 20 uA, then 20 uA to 4 mA in 2 ns, 2 us after en
 .include $ROOT/ip/assist_core.spice
 .include $ROOT/ip/ldo_top.spice
 
@@ -23,17 +23,17 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 * load
-iload vout 0 pwl(0 0 200n 0 200.1n 20u 3u 20u 3.002u 4m)
+iload vout 0 pwl(0 0 200n 0 200.1n 20u 2.2u 20u 2.202u 4m)
 cflag flag 0 50f
 
 xdut vin vina 0 vout vref clk en test trim4 trim3 trim2 trim1 trim0 flag ldo_top
 
 .control
 set num_threads=1
-save v(vout) v(flag)
-tran 0.5n 5u
+save v(vout) v(flag) v(xdut.vgl) v(xdut.arm) v(xdut.above) v(xdut.below)
+tran 0.5n 5.2u
 set wr_singlescale
 set wr_vecnames
-wrdata transient.dat v(vout) v(flag)
+wrdata transient.dat v(vout) v(flag) v(xdut.vgl) v(xdut.arm) v(xdut.above) v(xdut.below)
 .endc
 .end

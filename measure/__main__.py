@@ -2,8 +2,8 @@ import argparse
 import os
 import sys
 
-from .waveform import (MeasureError, count_rising, read_wrdata, recovery_time, undershoot,
-                       wake_time, window_mean, worst_error)
+from .waveform import (MeasureError, count_rising, overshoot, read_wrdata, recovery_time, final_band,
+                       undershoot, wake_time, window_mean, worst_error)
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -25,7 +25,11 @@ def transient(args, data):
     flag_level = 0.5 * args.vdd
     figures = [("wake_us", lambda: wake_time(t, vout, args.en, args.step) * 1e6, "{:.4f}"),
                ("undershoot_mv", lambda: undershoot(t, vout, args.step) * 1e3, "{:.3f}"),
-               ("recovery_us", lambda: recovery_time(t, vout, flag, args.step, flag_level) * 1e6, "{:.4f}"),
+               ("overshoot_mv", lambda: overshoot(t, vout, args.step) * 1e3, "{:.3f}"),
+               ("final_mean_v", lambda: final_band(t, vout)[2], "{:.5f}"),
+               ("final_width_mv", lambda: final_band(t, vout)[1] * 1e3 - final_band(t, vout)[0] * 1e3,
+                "{:.3f}"),
+               ("recovery_us", lambda: recovery_time(t, vout, args.step) * 1e6, "{:.4f}"),
                ("assist_fires", lambda: count_rising(t, flag, flag_level, args.step, t[-1]), "{}")]
     errors = []
     for name, figure, form in figures:

@@ -87,18 +87,48 @@ def undershoot(t, vout, t_step, before=200e-9):
     return mean - float(np.min(vout[t >= t_step]))
 
 
-def recovery_time(t, vout, flag, t_step, flag_level, level=1.19):
-    """From the step to the first time vout reaches level after the last assist firing."""
-    fired = crossings(t, flag, flag_level, rising=True)
-    fired = fired[fired >= t_step]
-    start = fired[-1] if fired.size else t_step
-    later = t >= start
-    reached = crossings(t[later], vout[later], level, rising=True)
-    if reached.size == 0:
-        if np.all(vout[later] >= level):
-            return float(start - t_step)
-        raise MeasureError(f"vout never reaches {level} V after the last assist firing")
-    return float(reached[0] - t_step)
+def final_band(t, vout, settle=500e-9):
+    """Lowest, highest and mean vout over the last settle seconds of the run."""
+    t1 = float(t[-1])
+    t0 = t1 - settle
+    _window(t, t0, t1)
+    inside = (t > t0) & (t < t1)
+    values = np.concatenate(([np.interp(t0, t, vout)], vout[inside], [vout[-1]]))
+    return float(values.min()), float(values.max()), window_mean(t, vout, t0, t1)
+
+
+def settled_band(t, vout, settle=500e-9, centre=0.024, width=0.040):
+    """The final band, which counts as settled only if its mean lies within centre
+    of 1.2 V and it is no wider than width."""
+    low, high, mean = final_band(t, vout, settle)
+    if abs(mean - VOUT_NOMINAL) > centre:
+        raise MeasureError(f"vout has not settled: its mean over the last {settle * 1e9:.0f} ns "
+                           f"is {mean:.4f} V")
+    if high - low > width:
+        raise MeasureError(f"vout has not settled: it spans {(high - low) * 1e3:.1f} mV over the "
+                           f"last {settle * 1e9:.0f} ns")
+    return low, high
+
+
+def recovery_time(t, vout, t_step, settle=500e-9):
+    """From the step to the last time vout is outside its settled band, on either side."""
+    low, high = settled_band(t, vout, settle)
+    _window(t, t_step, t[-1] - settle)
+    after = np.flatnonzero(t >= t_step)
+    outside = after[(vout[after] < low) | (vout[after] > high)]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    edge = low if vout[last] < low else high
+    v0, v1 = vout[last], vout[last + 1]
+    t_in = t[last] + (edge - v0) * (t[last + 1] - t[last]) / (v1 - v0) if v1 != v0 else t[last + 1]
+    return float(t_in - t_step)
+
+
+def overshoot(t, vout, t_step):
+    """Peak of vout after the step less 1.2 V."""
+    _window(t, t_step, t[-1])
+    return float(np.max(vout[t >= t_step])) - VOUT_NOMINAL
 
 
 def count_rising(t, x, level, t0, t1):

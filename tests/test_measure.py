@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from measure.__main__ import main
-from measure.waveform import (MeasureError, count_rising, read_wrdata, recovery_time, undershoot,
-                              wake_time, window_mean, worst_error)
+from measure.waveform import (MeasureError, count_rising, overshoot, read_wrdata, recovery_time,
+                              undershoot, wake_time, window_mean, worst_error)
 
 
 def settle(t, t_en, tau):
@@ -48,28 +48,64 @@ def test_undershoot_uses_the_mean_before_the_step():
     assert undershoot(t, vout, 3e-6) == pytest.approx(0.1, rel=2e-3)
 
 
-def test_recovery_after_the_last_firing():
-    t = np.linspace(0, 5e-6, 50001)
-    vout = np.full_like(t, 1.2)
+def limit_cycle(t, low=1.19, high=1.21, period=100e-9):
+    """A triangle between low and high."""
+    phase = (t % period) / period
+    return low + (high - low) * (1 - np.abs(2 * phase - 1))
+
+
+def test_recovery_of_a_known_settling():
+    t = np.linspace(0, 6e-6, 60001)
+    vout = limit_cycle(t)
     vout[(t > 3e-6) & (t < 3.9e-6)] = 1.15
-    flag = np.zeros_like(t)
-    flag[(t > 3.01e-6) & (t < 3.02e-6)] = 1.8
-    flag[(t > 3.5e-6) & (t < 3.51e-6)] = 1.8
-    assert recovery_time(t, vout, flag, 3e-6, 0.9) == pytest.approx(0.9e-6, abs=2e-10)
+    assert recovery_time(t, vout, 3e-6) == pytest.approx(0.9e-6, abs=2e-10)
 
 
-def test_recovery_without_a_firing():
-    t = np.linspace(0, 5e-6, 50001)
-    vout = np.full_like(t, 1.2)
-    vout[(t > 3e-6) & (t < 3.4e-6)] = 1.18
-    assert recovery_time(t, vout, np.zeros_like(t), 3e-6, 0.9) == pytest.approx(0.4e-6, abs=2e-10)
+def test_recovery_counts_an_overshoot_above_the_band():
+    t = np.linspace(0, 6e-6, 60001)
+    vout = limit_cycle(t)
+    vout[(t > 3e-6) & (t < 3.4e-6)] = 1.15
+    vout[(t > 3.4e-6) & (t < 4.2e-6)] = 1.26
+    assert recovery_time(t, vout, 3e-6) == pytest.approx(1.2e-6, abs=2e-10)
 
 
-def test_recovery_fails_when_vout_stays_low():
-    t = np.linspace(0, 5e-6, 5001)
-    vout = np.where(t > 3e-6, 1.1, 1.2)
+def test_recovery_counts_ringing_above_the_assist_threshold():
+    t = np.linspace(0, 6e-6, 60001)
+    vout = limit_cycle(t)
+    vout[(t > 3e-6) & (t < 3.1e-6)] = 1.15
+    vout[(t > 4.0e-6) & (t < 4.6e-6)] = 1.17
+    assert recovery_time(t, vout, 3e-6) == pytest.approx(1.6e-6, abs=2e-10)
+
+
+@pytest.mark.parametrize("final", [(1.30, 1.32), (1.10, 1.12), (1.15, 1.25)])
+def test_recovery_fails_when_the_run_ends_unsettled(final):
+    t = np.linspace(0, 6e-6, 60001)
+    vout = limit_cycle(t)
+    vout[(t > 3e-6) & (t < 3.2e-6)] = 1.15
+    late = t > 5.2e-6
+    vout[late] = limit_cycle(t[late], *final)
     with pytest.raises(MeasureError):
-        recovery_time(t, vout, np.zeros_like(t), 3e-6, 0.9)
+        recovery_time(t, vout, 3e-6)
+
+
+def test_recovery_needs_a_band_after_the_step():
+    t = np.linspace(0, 6e-6, 601)
+    with pytest.raises(MeasureError):
+        recovery_time(t, limit_cycle(t), 5.8e-6)
+
+
+def test_overshoot_of_a_known_peak():
+    t = np.linspace(0, 6e-6, 60001)
+    vout = limit_cycle(t)
+    vout[(t > 3.3e-6) & (t < 3.31e-6)] = 1.245
+    assert overshoot(t, vout, 3e-6) == pytest.approx(0.045, abs=1e-9)
+
+
+def test_overshoot_ignores_the_wake_up():
+    t = np.linspace(0, 6e-6, 60001)
+    vout = limit_cycle(t)
+    vout[(t > 1e-6) & (t < 1.1e-6)] = 1.4
+    assert overshoot(t, vout, 3e-6) == pytest.approx(0.010, abs=1e-6)
 
 
 def test_window_mean_is_time_weighted():
@@ -115,7 +151,7 @@ def test_garbled_or_missing_data_fails(tmp_path, text):
 
 
 def test_cli_transient(tmp_path, capsys):
-    t = np.linspace(0, 4e-6, 40001)
+    t = np.linspace(0, 6e-6, 60001)
     vout = np.minimum(settle(t, 0.2e-6, 0.25e-6), dip(t, 3e-6, 0.1, 20e-9))
     flag = np.where((t > 3.01e-6) & (t < 3.012e-6), 1.8, 0.0)
     rows = "\n".join(f"{a:.9e} {b:.6f} {c:.3f}" for a, b, c in zip(t, vout, flag))
@@ -124,6 +160,8 @@ def test_cli_transient(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["undershoot_mv"]) == pytest.approx(100.0, abs=0.1)
     assert float(figures["wake_us"]) == pytest.approx(0.25 * np.log(50), rel=1e-3)
+    assert float(figures["overshoot_mv"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(figures["recovery_us"]) > 0.08
     assert figures["assist_fires"] == "1"
 
 
@@ -133,7 +171,7 @@ def test_cli_missing_file(tmp_path):
 
 
 def test_cli_prints_what_it_can_before_failing(tmp_path, capsys):
-    t = np.linspace(0, 4e-6, 40001)
+    t = np.linspace(0, 6e-6, 60001)
     vout = np.where(t < 0.5e-6, 0.0, 1.4)
     vout = np.minimum(vout, dip(t, 3e-6, 0.1, 20e-9) + 0.2)
     rows = "\n".join(f"{a:.9e} {b:.6f} 0" for a, b in zip(t, vout))
