@@ -132,6 +132,9 @@ def main():
         run.fail(str(error))
 
     analog = supply + reference - LOAD
+    for name, share in (("analog", analog), ("controller", controller), ("assist", assist)):
+        if share <= 0:
+            run.fail(f"the {name} share is {share * 1e6:.3f} uA, which no working circuit draws")
     print(f"iq_analog_ua = {analog * 1e6:.3f}")
     print(f"iq_controller_ua = {controller * 1e6:.3f}")
     print(f"iq_macro_ua = {(analog + controller) * 1e6:.3f}")

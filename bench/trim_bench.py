@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Trim bench: the production tester sequence, then the trimmed threshold.
 
-The code is chosen at 27 C and 1.8 V on the sample's own process and
-mismatch draw (a copy of the header with .temp and vdd rewritten), by the
-same procedure that `make trim` runs. The threshold is then measured at the
-sample's own temperature and supply with that code and with code 16.
+The code is chosen in test mode at 27 C and 1.8 V on the sample's own process
+and mismatch draw (a copy of the header with .temp and vdd rewritten), by the
+same procedure that `make trim` runs. The threshold that counts is then
+measured as the regulator uses it, armed and with test low, at the sample's
+own temperature and supply, with that code and with code 16. The test-mode
+trip at code 16 is measured beside it, since test mode must bias the
+comparator exactly as operation does.
 """
 
 import os
@@ -17,7 +20,10 @@ sys.path.insert(0, os.getcwd())
 from bench.command import Inputs  # noqa: E402
 from trim import CODES, Sweep, choose_code  # noqa: E402
 
-FORCED_V = 1.150
+THRESHOLD_V = 1.150
+MIDDLE_CODE = 16
+STEP_V = 0.0015
+FORCED_V = THRESHOLD_V + STEP_V / 2
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 
@@ -27,12 +33,13 @@ vsup sup 0 {{vdd}}
 rsup sup vin 0.2
 vrefs refs 0 0.6
 rref refs vref 1k
-{enable}
+ven ens 0 {{vdd}}
 ren ens en 50
-vtest test 0 {{vdd}}
+vtest test 0 {test}
+varm arm 0 {arm}
 xbias vin vref en vgl ib_ast 0 drive_bias
 xss vin vref en vref_ss 0 soft_start
-xcore vin vin 0 vout vref_ss ib_ast vgl en test 0 trim4 trim3 trim2 trim1 trim0 tap_hi tap_lo flag assist_core
+xcore vin vin 0 vout vref_ss ib_ast vgl en test arm trim4 trim3 trim2 trim1 trim0 tap_hi tap_lo flag assist_core
 cflag flag 0 50f
 """
 
@@ -51,8 +58,8 @@ def set_trim(deck, code, level):
 
 def tester_sweep(run, header):
     """The tester holds vout and steps trim; each code is read once settled, as an operating point."""
-    enable = "ven ens 0 {vdd}"
-    deck = [f"trim tester sequence\n{header}\n{run.netlist}\n{FIXTURE.format(root=run.root, enable=enable)}",
+    fixture = FIXTURE.format(root=run.root, test="{vdd}", arm=0)
+    deck = [f"trim tester sequence\n{header}\n{run.netlist}\n{fixture}",
             f"vforce force 0 {FORCED_V}\nrforce force vout 1"]
     deck += [f"vtrim{bit} trim{bit} 0 0" for bit in range(5)]
     deck.append(".control")
@@ -80,11 +87,15 @@ def write_sweep(path, sweep, corner):
             handle.write(f"{code},{vout:.4f},{flag}\n")
 
 
-def thresholds(run, codes):
-    """DC trip of vout, falling, for each code."""
-    enable = "ven ens 0 {vdd}"
-    deck = [f"trim threshold\n{run.header}\n{run.netlist}\n{FIXTURE.format(root=run.root, enable=enable)}",
-            "vforce force 0 1.2\nrforce force vout 1"]
+def thresholds(run, codes, armed):
+    """DC trip of vout, falling, for each code; vout is forced with no series resistance,
+    so the assist switch firing once armed cannot move it."""
+    if armed:
+        fixture = FIXTURE.format(root=run.root, test=0, arm="{vdd}")
+    else:
+        fixture = FIXTURE.format(root=run.root, test="{vdd}", arm=0)
+    name = "armed" if armed else "test_mode"
+    deck = [f"trim threshold, {name}\n{run.header}\n{run.netlist}\n{fixture}", "vforce vout 0 1.2"]
     deck += [f"vtrim{bit} trim{bit} 0 0" for bit in range(5)]
     deck.append(".control\nsave v(flag) v(vout)")
     for index, code in enumerate(codes):
@@ -96,12 +107,12 @@ def thresholds(run, codes):
         deck.append("dc vforce $&top $&bottom -0.00002")
         deck.append(f"meas dc trip{index} when v(flag)={0.5 * run.vdd} rise=1")
     deck.append(".endc\n.end\n")
-    log, _ = run.ngspice("threshold", "\n".join(deck))
+    log, _ = run.ngspice(name, "\n".join(deck))
     trips = []
     for index in range(len(codes)):
         found = re.search(rf"(?m)^trip{index}\s*=\s*(\S+)", log)
         if not found:
-            run.fail(f"no flag crossing for code {codes[index]}; see threshold.log")
+            run.fail(f"no flag crossing for code {codes[index]}; see {name}.log")
         trips.append(float(found.group(1)))
     return trips
 
@@ -112,10 +123,13 @@ def main():
     write_sweep(os.path.join(run.folder, "sweep.csv"), sweep, run.corner)
     code = choose_code(sweep)
 
-    trimmed, untrimmed = thresholds(run, [code, 16])
+    trimmed, untrimmed = thresholds(run, [code, MIDDLE_CODE], armed=True)
+    (test_mode,) = thresholds(run, [MIDDLE_CODE], armed=False)
     print(f"code = {code}")
-    print(f"offset_mv = {abs(trimmed - FORCED_V) * 1e3:.3f}")
-    print(f"offset_untrimmed_mv = {abs(untrimmed - FORCED_V) * 1e3:.3f}")
+    print(f"offset_mv = {abs(trimmed - THRESHOLD_V) * 1e3:.3f}")
+    print(f"offset_untrimmed_mv = {abs(untrimmed - THRESHOLD_V) * 1e3:.3f}")
+    print(f"trip_untrimmed_mv = {(untrimmed - THRESHOLD_V) * 1e3:.3f}")
+    print(f"mode_shift_mv = {abs(untrimmed - test_mode) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

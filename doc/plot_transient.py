@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, ".")
 from measure.waveform import read_wrdata  # noqa: E402
 
-STEP = 3e-6
+STEP = 2.2e-6
 
 
 def main(source, target, title):
@@ -25,8 +25,8 @@ def main(source, target, title):
     whole.axhspan(1.176, 1.224, color="0.9")
     whole.set_xlabel("time (us)")
     whole.set_ylabel("vout (V)")
-    whole.set_title("wake-up at 20 uA, step to 4 mA at 3 us", fontsize=9)
-    near = (t_us > 2.95) & (t_us < 3.6)
+    whole.set_title("wake-up at 20 uA, step to 4 mA 2 us after en", fontsize=9)
+    near = (t_us > STEP * 1e6 - 0.05) & (t_us < STEP * 1e6 + 0.6)
     step.plot(t_us[near], data["vout"][near], lw=0.8, label="vout")
     flag_axis = step.twinx()
     flag_axis.plot(t_us[near], data["flag"][near], lw=0.6, color="tab:red", label="flag")

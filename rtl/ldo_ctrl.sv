@@ -9,13 +9,22 @@ module ldo_ctrl (
   output logic        arm
 );
 
+  // clock of every flop, stopped while en is low
+  logic clk_run;
+
+  ldo_icg run_gate (
+    .clk(clk),
+    .gate(en),
+    .gclk(clk_run)
+  );
+
   // reset synchroniser
   // en low clears every flop at once. Release waits for the second clock edge,
   // so that no flop of the register leaves reset inside its recovery window.
   logic [1:0] enable_sync;
   logic       run;
 
-  always_ff @(posedge clk or negedge en)
+  always_ff @(posedge clk_run or negedge en)
     if (!en) enable_sync <= 2'b00;
     else     enable_sync <= {enable_sync[0], 1'b1};
 
@@ -30,13 +39,13 @@ module ldo_ctrl (
   logic flag_synced;
 
   ldo_flag_catch flag_catch (
-    .clk(clk),
+    .clk(clk_run),
     .en(en),
     .flag(flag),
     .caught(flag_caught)
   );
 
-  always_ff @(posedge clk or negedge en)
+  always_ff @(posedge clk_run or negedge en)
     if (!en) {flag_synced, flag_stage} <= 2'b00;
     else     {flag_synced, flag_stage} <= {flag_stage, flag_caught};
 
@@ -52,7 +61,7 @@ module ldo_ctrl (
   logic down_one;
   logic gate;
 
-  always_ff @(posedge clk or negedge run)
+  always_ff @(posedge clk_run or negedge run)
     if (!run)              boost_ready <= 1'b0;
     else if (!arm)         boost_ready <= 1'b0;
     else if (!flag_synced) boost_ready <= 1'b1;
@@ -62,19 +71,19 @@ module ldo_ctrl (
   assign down_one = above && !below && hold == 2'd0;
 
   // down-step hold after a boost
-  always_ff @(posedge clk or negedge run)
+  always_ff @(posedge clk_run or negedge run)
     if (!run)              hold <= 2'd0;
     else if (up_two)       hold <= 2'd2;
     else if (hold != 2'd0) hold <= hold - 2'd1;
 
-  assign gate = test ? on[0]
-                     : ((up_two || up_one) && !on[63]) || (down_one && on[0]);
+  assign gate = run && (test ? on[0]
+                            : ((up_two || up_one) && !on[63]) || (down_one && on[0]));
 
   // thermometer register
   logic gclk;
 
   ldo_icg icg (
-    .clk(clk),
+    .clk(clk_run),
     .gate(gate),
     .gclk(gclk)
   );
@@ -91,11 +100,11 @@ module ldo_ctrl (
   // because at enable both comparators see zero and read as in the zone.
   logic below_seen;
 
-  always_ff @(posedge clk or negedge run)
+  always_ff @(posedge clk_run or negedge run)
     if (!run)                below_seen <= 1'b0;
     else if (below && !test) below_seen <= 1'b1;
 
-  always_ff @(posedge clk or negedge run)
+  always_ff @(posedge clk_run or negedge run)
     if (!run)                                arm <= 1'b0;
     else if (test)                           arm <= 1'b0;
     else if (below_seen && !above && !below) arm <= 1'b1;
