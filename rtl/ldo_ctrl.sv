@@ -70,10 +70,12 @@ module ldo_ctrl (
   assign up_one   = !up_two && below && !above;
   assign down_one = above && !below && hold == 2'd0;
 
-  // down-step hold after a boost
+  // down-step hold after a firing
+  // The assist switch lifts vout into or above the dead zone at each firing, so
+  // samples taken then say nothing of the code.
   always_ff @(posedge clk_run or negedge run)
-    if (!run)              hold <= 2'd0;
-    else if (up_two)       hold <= 2'd2;
+    if (!run)                             hold <= 2'd0;
+    else if (flag_synced && boost_ready)  hold <= 2'd2;
     else if (hold != 2'd0) hold <= hold - 2'd1;
 
   assign gate = run && (test ? on[0]

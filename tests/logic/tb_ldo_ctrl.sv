@@ -103,13 +103,15 @@ module tb_ldo_ctrl;
 
   always @(posedge clk) if (ref_active && en) begin
     bit caught_now;
+    bit fired;
     bit boost;
 
     caught_now = ref_caught || ref_pulse || flag;
     ref_pulse = 1'b0;
 
     if (ref_enable[1]) begin
-      boost = ref_synced && ref_ready && below && !above;
+      fired = ref_synced && ref_ready;
+      boost = fired && below && !above;
       if (!ref_arm) ref_ready = 1'b0;
       else if (!ref_synced) ref_ready = 1'b1;
       if (test)
@@ -125,7 +127,7 @@ module tb_ldo_ctrl;
       else if (ref_below_seen && !above && !below) ref_arm = 1'b1;
       if (below && !test) ref_below_seen = 1'b1;
 
-      ref_hold = boost ? 2 : (ref_hold > 0 ? ref_hold - 1 : 0);
+      ref_hold = fired ? 2 : (ref_hold > 0 ? ref_hold - 1 : 0);
     end
 
     ref_caught = flag;
@@ -203,7 +205,9 @@ module tb_ldo_ctrl;
     check("no boost once in the dead zone", code_of(on), previous_code + 1);
     set_zone(1'b1, 1'b0);
     after_edges(1);
-    check("no hold without a boost", code_of(on), previous_code);
+    check("down held after a late firing", code_of(on), previous_code + 1);
+    after_edges(1);
+    check("down resumes after a late firing", code_of(on), previous_code);
 
     // a firing whose boost arrives after vout has passed above the dead zone
     set_zone(1'b0, 1'b1);
@@ -213,7 +217,7 @@ module tb_ldo_ctrl;
     after_edges(1);
     set_zone(1'b1, 1'b0);
     after_edges(3);
-    check("no boost above the dead zone", code_of(on), previous_code - 2);
+    check("no boost above the dead zone", code_of(on), previous_code - 1);
 
     // flag pulse train while below, as in recovery at ff
     // The first two edges of the train step by one, because the flag has not
@@ -254,7 +258,9 @@ module tb_ldo_ctrl;
       end
       after_edges(8);
     join
-    check("pulse train above the dead zone", code_of(on), previous_code - 8);
+    check("pulse train above the dead zone boosts nothing", code_of(on) <= previous_code, 1);
+    // three down-steps pass before the first firing has cleared the synchroniser
+    check("pulse train above the dead zone holds the code", code_of(on), previous_code - 3);
 
     // saturation at both ends
     set_zone(1'b0, 1'b1);
