@@ -79,3 +79,12 @@ On the 20 mV/ns ramp through the ladder the comparator fires 4.7, 5.3 and 4.2 ns
 
 ## iq bench: the controller's ground was left floating
 The replay deck tied the synthesised controller's vgnd port to a node of that name and not to ground, so its supply current read -0.011 uA in the CI run of fc3a27d, and iq_macro_ua (30.97 uA) counted the analog share alone. The instance now ties vgnd to ground. The iq bench run again alone on 9bbcb60 gave 16.5 uA for the controller and 47.5 uA for the macro.
+
+## Controller: one firing gave two boosts
+The catch flop cleared only on the edge after the synchroniser had taken it, so a single 1.5 ns flag pulse stayed in the synchroniser for two clocks and shifted four units, and a firing that arrived after vout had recovered still boosted. The catch now clears on every rising edge (it stays set while flag is high), so a clock period with a firing in it passes exactly one pulse, and a boost is taken only while below is latched. Down-steps are held for two clocks after any firing, because each firing lifts vout into or above the dead zone for a few nanoseconds (logic bench, single pulse, late firing and pulse-train cases).
+
+## recovery_us passed an unsettled run
+The figure stopped at the first crossing of 1.19 V after the last firing, so a run whose vout still swung between 1.28 and 1.49 V at its end read 1.27 us. It now runs from the step to the last time vout leaves the band of its final 500 ns, and fails when that band's mean is more than 24 mV from 1.2 V or the band is wider than 40 mV. On the old comparator the tt run now reports `vout has not settled: its mean over the last 500 ns is 1.5761 V` (transient bench at tt, commit 2e0ac52).
+
+## Controller: 45 uA with en low
+With en low the register's clock gate stayed open whenever below read high, so the 64 register flops were clocked in reset and the controller drew 45.1 uA (disabled bench at tt, synthesised cells). Every flop now takes its clock through a second clock gate enabled by en, and the register's gate is closed until the reset synchroniser releases; the controller then draws 0.37 uA with en low.
