@@ -13,8 +13,8 @@ from measure.waveform import MeasureError, read_wrdata, window_mean  # noqa: E40
 
 LOAD = 20e-6
 STOP = 3e-6
-WINDOW = (2e-6, 3e-6)
-REPLAY_FROM = 1.7e-6
+WINDOW = (2.3e-6, 3e-6)
+REPLAY_FROM = 2.1e-6
 REPLAY_EN = 50e-9
 OUTPUT_LOAD = "2f"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -76,8 +76,10 @@ def pwl(time, value, tolerance):
 def controller_deck(header, data, vdd):
     """The controller alone from REPLAY_FROM on, with en raised again at the start.
 
-    Its state in the window is that of a 20 uA limit cycle either way. Replaying only the last
-    1.3 us was meant to shorten the run; the controller run still took about 1,030 CPU-seconds.
+    The replayed register starts from code zero, while the whole run's sits at the one or two
+    units of a 20 uA limit cycle, so its first down-steps may be missing from the replay. The
+    0.5 ns step matters: a 1 ns step with a 4 ns ceiling read 30 % more supply current on the
+    same inputs, while 0.25 ns read 5 % more than 0.5 ns.
     """
     with open(GATES) as handle:
         gates = handle.read()

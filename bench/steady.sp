@@ -30,10 +30,10 @@ xdut vin vina 0 vout vref clk en test trim4 trim3 trim2 trim1 trim0 flag ldo_top
 
 .control
 set num_threads=1
-save v(vout) v(flag)
+save v(vout) v(flag) v(xdut.above) v(xdut.below)
 tran 0.5n 7u
 set wr_singlescale
 set wr_vecnames
-wrdata steady.dat v(vout) v(flag)
+wrdata steady.dat v(vout) v(flag) v(xdut.above) v(xdut.below)
 .endc
 .end
