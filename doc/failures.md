@@ -79,3 +79,24 @@ On the 20 mV/ns ramp through the ladder the comparator fires 4.7, 5.3 and 4.2 ns
 
 ## iq bench: the controller's ground was left floating
 The replay deck tied the synthesised controller's vgnd port to a node of that name and not to ground, so its supply current read -0.011 uA in the CI run of fc3a27d, and iq_macro_ua (30.97 uA) counted the analog share alone. The instance now ties vgnd to ground. The iq bench run again alone on 9bbcb60 gave 16.5 uA for the controller and 47.5 uA for the macro.
+
+## drive_bias: unit current spread in mismatch
+The first cut of the replica loop had one replica finger and an 8 by 1 um lvt pair, and each unit was one m=12 device. Over 30 samples at ss the unit current ran 76.9 to 104.5 uA, two of them below 80 uA (unit_current with --samples 30). Copies made with m share one mismatch draw, so the unit carried the spread of a single 1 um2 finger, and the replica added as much again. Every multi-finger device of the unit and of drive_bias now sets mult equal to m, the replica has two fingers and the pair is 16 by 2 um.
+
+## power_unit: twelve finger instances slowed the array eightfold
+Writing the unit's fingers as twelve instances, so that each drew its own mismatch, took array_climb at tt from 1 min 19 s to 10 min 42 s. The unit is one m=12 device again, with mult=12.
+
+## drive_bias: the bias woke too slowly at ss
+With the bias mirrors at w=4 l=2 the bp node held about 0.5 pF and took some 100 ns to fall through its 1 Mohm resistor. Later the y mirror's 58 um2 of gate kept x at its limit for 50 ns after the tap had crossed vref. vgl fell 12 mV below its target and took 377 ns to settle at ss (start-up run of drive_bias with the unit drivers and the assist driver, outside the benches). The bias diode now runs from a 650 um resistor with w=2 l=1 mirrors, and the y mirror uses w=0.5 l=1 fingers.
+
+## drive_bias: tail kick and rail tie during the boost
+Pulling bp down while the boost ran woke the amplifier sooner, but xsink then pulled vgl ahead of vgl_aps and vgl fell to 0.16 V at ss before it recovered (settling 552 ns, same start-up run). A transmission gate between vgl and vgl_aps during the boost was too weak to hold them together. Both were taken out.
+
+## drive_bias: slow tail behind vgl_aps
+With 1 kohm between vgl and vgl_aps, the 95 pF behind it put a slow pole and zero near 1.7 MHz into the loop. vgl crept back over several hundred nanoseconds after the boost, and one of 30 samples at ss settled in 329 ns (unit_current with --samples 30). The resistor is now about 300 ohm. The assist cascode's gate kick reaches vgl through it more strongly, by up to 6.4 mV at ff (aps_kick).
+
+## drive_bias: leakage with en low at ff
+The boost inverter's pfet at w=1 l=0.15 leaked 53 nA at ff, 85 C with en low, and lvt mirror fingers of l=0.5, tried for a faster bias start, leaked 248 nA. The inverter's pfet is now w=0.42 l=0.5 and the mirrors stay at l=1.
+
+## aps_kick: supply ringing read as a kick
+Measured against ground, vgl_aps moved 282 mV when the assist switch fired (aps_kick at tt), because vin rang on the bench's 1 nH and every capacitor on vgl_aps returns to vin. The bench now reads the cascode's gate drive, vin less vgl_aps. That moved 10.5 mV at tt with 70 pF on vgl_aps, so the capacitor went to 95 pF.
