@@ -4,7 +4,7 @@
 .subckt ldo_top vin vina vss vout vref clk en test trim4 trim3 trim2 trim1 trim0 flag
 
 * bias and reference
-xbias vin vref en vgl ib_ast vss drive_bias
+xbias vin vref en vgl vgl_aps ib_ast vss drive_bias
 xss vin vref en vref_ss vss soft_start
 
 * dead-zone comparators
@@ -16,7 +16,7 @@ xctrl vin vss clk en test above below flag arm on0 on1 on2 on3 on4 on5 on6 on7 o
 
 * power stage
 xarray vin vout vgl below above on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32 on33 on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47 on48 on49 on50 on51 on52 on53 on54 on55 on56 on57 on58 on59 on60 on61 on62 on63 vss power_array
-xcore vin vina vss vout vref_ss ib_ast vgl en test arm trim4 trim3 trim2 trim1 trim0 tap_hi tap_lo flag assist_core
+xcore vin vina vss vout vref_ss ib_ast vgl_aps en test arm trim4 trim3 trim2 trim1 trim0 tap_hi tap_lo flag assist_core
 
 * output capacitor, outside the drawn core
 xcout0 vout vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pf each, 200 pf in all (178 to 223 pf over the cap corners)
