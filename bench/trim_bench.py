@@ -38,7 +38,7 @@ ren ens en 50
 vtest test 0 {test}
 varm arm 0 {arm}
 xbias vin vref en vgl vgl_aps ib_ast 0 drive_bias
-xss vin vref en vref_ss 0 soft_start
+xss vin vref en vgl vref_ss 0 soft_start
 xcore vin vin 0 vout vref_ss ib_ast vgl_aps en test arm trim4 trim3 trim2 trim1 trim0 tap_hi tap_lo flag assist_core
 cflag flag 0 50f
 """

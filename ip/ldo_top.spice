@@ -5,7 +5,7 @@
 
 * bias and reference
 xbias vin vref en vgl vgl_aps ib_ast vss drive_bias
-xss vin vref en vref_ss vss soft_start
+xss vin vref en vgl vref_ss vss soft_start
 
 * dead-zone comparators
 xhi vin clk tap_hi vref_ss above vss dz_comp

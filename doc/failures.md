@@ -109,3 +109,6 @@ The boost inverter's pfet at w=1 l=0.15 leaked 53 nA at ff, 85 C with en low, an
 
 ## aps_kick: supply ringing read as a kick
 Measured against ground, vgl_aps moved 282 mV when the assist switch fired (aps_kick at tt), because vin rang on the bench's 1 nH and every capacitor on vgl_aps returns to vin. The bench now reads the cascode's gate drive, vin less vgl_aps. That moved 10.5 mV at tt with 70 pF on vgl_aps, so the capacitor went to 95 pF.
+
+## Soft start: vout overshot the ramp at wake-up
+Once vgl held its level while units switched, the two-pole soft start (poles near 230 and 35 ns) overshot vout to 1.50 V at tt, and a 20 uA load takes microseconds to bring it back (transient bench at tt on commit c444c05; a discrete-time model of the loop gave the same 1.50 V). The target's acceleration at the start of the ramp was several times what the loop can give by adding one unit a clock. Two further RC ladders were tried: two poles near 270 and 90 ns, and three impedance-scaled stages (32, 8 and 2 pF). Both tracked better, but their slow tails left vout outside the 2 % band at 2 us at ss (1.15 and 1.14 V, wake-up runs of the whole circuit with the assist switch disconnected). The soft start is now a follower whose output slews at a tail current taken from vgl into a MIM capacitor, so its ramp needs about three units at every corner, followed by a 100 ns RC that rounds both corners; vref is switched onto the ramp node once the ramp is over. In the same wake-up runs, vout entered the band at 1.47, 1.80 and 1.15 us after en at tt, ss and ff, before the tail current and end delay were raised to their present values.
