@@ -79,3 +79,24 @@ On the 20 mV/ns ramp through the ladder the comparator fires 4.7, 5.3 and 4.2 ns
 
 ## iq bench: the controller's ground was left floating
 The replay deck tied the synthesised controller's vgnd port to a node of that name and not to ground, so its supply current read -0.011 uA in the CI run of fc3a27d, and iq_macro_ua (30.97 uA) counted the analog share alone. The instance now ties vgnd to ground. The iq bench run again alone on 9bbcb60 gave 16.5 uA for the controller and 47.5 uA for the macro.
+
+## Dead-zone comparators: the chatter at ff was the solver's error on a 12 mV latch input (DR-17)
+With vout fixed at 1.2000 V at ff on nominal devices, the first cut's above output toggled 36 times in 1.6 us in a scratch deck, while its preamplifier held a steady 12.5 mV at the latch (gain 2.7 for the 4.5 mV input). The latch decided within 0.5 ns of the falling edge, while its own kick slewed both of its gates by 90 mV, and the same deck gave no toggle with reltol at 1e-5 or with a 5 ps step. The preamplifier's load time constant was not the cause, because its output before each decision was the same to 0.01 mV in every cycle. The preamplifier now has a gain of 7 to 10, which puts some tens of millivolts on the latch, and dz_hold finds no toggle at any level or corner with a 0.5 ns step.
+
+## Dead-zone comparators: the latch's cross-coupled pair carried as much offset as its input pair
+With a preamplifier gain of 7 and the latch inputs at 0.42 V, a 10 mV shift on one cross-coupled pfet moved the trip point by 0.9 mV, against 1.4 mV for the same shift on a latch input device, and the input-referred sigma was 2.5 mV over 60 samples (servo deck with ideal inputs at tt). Six tail copies instead of four raise the gain to 9.5 and the latch's input common mode to 0.6 V, which lowers the latch pair's overdrive, and the cross-coupled pfet's share fell to 0.39 mV.
+
+## Dead-zone comparators: bias took 0.7 us to start
+The enable switch at the foot of the bias resistor let the string charge to vin while disabled, and 0.5 pF of mirror gate then slewed down on 0.45 uA, so the preamplifier was unbiased for about 0.7 us after en and both outputs toggled on kickback alone. The switch now sits at the top of the string (an lvt nfet, since pb is near 0.75 V at ss) and the mirror devices are 1 by 2 um, so the bias settles within about 30 ns.
+
+## Dead-zone comparators: leakage with en low at ff
+Minimum-length pfet_01v8 leaks about 50 nA per micron at ff and 85 C, so the two comparators drew 0.37 uA with en low. The pfets that are off while disabled (output buffer, set inverter, clock gate, latch tail) are now 0.18 um long, which cuts their leakage about 40 times, and dz_hold reads 0.03 uA at ff.
+
+## dz_hold: toggles that the bench made
+The first dz_hold stepped vout through five levels in one run. The taps reached each new level with a tail of about a microsecond, because the ladder's capacitive and resistive ratios differ, so 100 ns after a 14 mV step the input at ff was 1.6 mV against its settled 2.6 mV and the upper comparator toggled. Enabling the comparators inside the run also pushed charge into vref_ss that the soft start took a microsecond to clear. The bench now runs each level from the operating point with the comparators enabled there.
+
+## dz_offset: two crossings from the solver's tolerance
+The ramp moves the comparator inputs by 45 uV a clock. With the default reltol the upper edge at ff flipped twice on a 1.6 us stretch of the ramp. With reltol at 1e-4 it flipped once, in the same clock for steps from 20 ps to 0.5 ns, so the bench sets that tolerance.
+
+## Dead-zone comparators: the output alternated near an edge
+Even with the tighter tolerance, sample 5 at tt crossed the upper edge three times (dz_offset, 30 samples). On a ramp of 10 uV a clock with ideal inputs the output flipped 21 times over about 0.3 mV of input at tt and at ff, because each decision's kick leaves the next one leaning the other way. The foot of each preamplifier load is now a 3.7 kohm resistor that a switch shorts on the side that won, which gives 0.6 to 0.67 mV of hysteresis at the input at every corner, and the same ramp flips once each way. The edges on the falling ramp move by about 0.3 mV at the input.
