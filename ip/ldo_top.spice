@@ -8,8 +8,8 @@ xbias vin vref en vgl vgl_aps ib_ast vss drive_bias
 xss vin vref en vgl vref_ss vss soft_start
 
 * dead-zone comparators
-xhi vin clk tap_hi vref_ss above vss dz_comp
-xlo vin clk vref_ss tap_lo below vss dz_comp
+xhi vin clk en tap_hi vref_ss above vss dz_comp
+xlo vin clk en vref_ss tap_lo below vss dz_comp
 
 * controller
 xctrl vin vss clk en test above below flag arm on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32 on33 on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47 on48 on49 on50 on51 on52 on53 on54 on55 on56 on57 on58 on59 on60 on61 on62 on63 ldo_ctrl_cosim
