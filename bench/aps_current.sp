@@ -13,7 +13,7 @@ vrefs vrefs 0 0.6
 rref vrefs vref 1k
 rrefss vrefs vref_ss 1k
 xcss vref_ss 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xbias vin vref en vgl ib_ast 0 drive_bias
+xbias vin vref en vgl vgl_aps ib_ast 0 drive_bias
 
 * controls, code 16
 ven en 0 pwl(0 0 200n 0 200.1n {vdd})
@@ -28,20 +28,20 @@ vt0 trim0 0 0
 * vout held at 1.2 V until armed, then below the assist threshold so that the comparator fires the aps
 vhold vout 0 pwl(0 1.2 1.2u 1.2 1.205u 1.1)
 
-xcore vin vina 0 vout vref_ss ib_ast vgl en test arm trim4 trim3 trim2 trim1 trim0 tap_hi tap_lo flag assist_core
+xcore vin vina 0 vout vref_ss ib_ast vgl_aps en test arm trim4 trim3 trim2 trim1 trim0 tap_hi tap_lo flag assist_core
 cflag flag 0 10f
 
 .include $ROOT/ip/assist_core.spice
 
 .control
 set num_threads=1
-save i(vhold) v(vgl) v(vin) v(xcore.xdriver.aps_g)
+save i(vhold) v(vgl) v(vin) v(xcore.aps_g)
 tran 1n 1.5u
 meas tran ihold avg i(vhold) from=1.45u to=1.5u
 meas tran vgl_before find v(vgl) at=1.19u
 meas tran vgl_after find v(vgl) at=1.5u
 meas tran vgl_min min v(vgl) from=1.19u to=1.5u
-meas tran gate_on find v(xcore.xdriver.aps_g) at=1.5u
+meas tran gate_on find v(xcore.aps_g) at=1.5u
 let aps_ma = ihold*1e3
 let vgl_kick_mv = (vgl_before - vgl_min)*1e3
 print aps_ma gate_on vgl_kick_mv vgl_before vgl_after

@@ -26,7 +26,7 @@ xarray vin vout vgl vss vin
 * comparator output, two firings of 60 and 20 ns
 vcmp cmp_s 0 pwl(0 0 1.2u 0 1.20012u {vdd} 1.26u {vdd} 1.26012u 0 1.4u 0 1.40012u {vdd} 1.42u {vdd} 1.42012u 0)
 rcmp cmp_s cmp 50
-xdriver vin vin vss cmp en vss arm vgl_aps vout flag assist_driver
+xdriver vin vin vss cmp en vss arm vgl_aps vout flag apsg_flag assist_driver
 cflag flag vss 5f
 
 * vout held at the assist threshold

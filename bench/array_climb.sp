@@ -14,7 +14,7 @@ xbias vin vref en vgl vgl_aps vbp_a vss drive_bias
 xast vbp_a vbp_a vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * assist driver with its comparator output held low, so only the cascode gate loads vgl_aps
-xdriver vin vin vss vss en vss vss vgl_aps vout flag assist_driver
+xdriver vin vin vss vss en vss vss vgl_aps vout flag apsg_flag assist_driver
 cflag flag vss 5f
 
 * from 1 us two more units every clock, as while the assist flag is high

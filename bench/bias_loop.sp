@@ -9,7 +9,7 @@ vref_off vrefs_off 0 dc 0.6 ac 1
 rref_off vrefs_off vref_off 1k
 xbias_off vin_off vref_off vin_off vgl_off vgla_off ibast_off 0 drive_bias
 xast_off ibast_off ibast_off vin_off vin_off sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdriver_off vin_off vin_off 0 0 vin_off 0 0 vgla_off vout_off flag_off assist_driver
+xdriver_off vin_off vin_off 0 0 vin_off 0 0 vgla_off vout_off flag_off apsg_flag_off assist_driver
 cflag_off flag_off 0 5f
 xarray_off vin_off vout_off vgl_off 0 vin_off
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -28,7 +28,7 @@ vref_on vrefs_on 0 dc 0.6 ac 1
 rref_on vrefs_on vref_on 1k
 xbias_on vin_on vref_on vin_on vgl_on vgla_on ibast_on 0 drive_bias
 xast_on ibast_on ibast_on vin_on vin_on sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdriver_on vin_on vin_on 0 0 vin_on 0 0 vgla_on vout_on flag_on assist_driver
+xdriver_on vin_on vin_on 0 0 vin_on 0 0 vgla_on vout_on flag_on apsg_flag_on assist_driver
 cflag_on flag_on 0 5f
 xarray_on vin_on vout_on vgl_on 0 vin_on
 + vin_on vin_on vin_on vin_on vin_on vin_on vin_on vin_on vin_on vin_on vin_on vin_on vin_on vin_on vin_on vin_on

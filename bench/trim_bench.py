@@ -102,9 +102,12 @@ def thresholds(run, codes, armed):
         set_trim(deck, code, run.vdd)
         deck.append("dc vforce 1.20 1.10 -0.002")
         deck.append(f"meas dc coarse{index} when v(flag)={0.5 * run.vdd} rise=1")
+        # the coarse crossing is interpolated between two 2 mV points, so the fine sweep spans
+        # a coarse step on each side of it; a bottom only 0.5 mV below missed a trip that lay
+        # 1 mV below the interpolated point
         deck.append(f"let top = coarse{index} + 0.0025")
-        deck.append(f"let bottom = coarse{index} - 0.0005")
-        deck.append("dc vforce $&top $&bottom -0.00002")
+        deck.append(f"let bottom = coarse{index} - 0.0025")
+        deck.append("dc vforce $&top $&bottom -0.00004")
         deck.append(f"meas dc trip{index} when v(flag)={0.5 * run.vdd} rise=1")
     deck.append(".endc\n.end\n")
     log, _ = run.ngspice(name, "\n".join(deck))

@@ -19,7 +19,7 @@ vast vin vin_ast 0
 xast vbp_a vbp_a vin_ast vin_ast sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * assist cascode on vgl_aps, its switch off
-xdriver vin vin vss vss en vss vss vgl_aps vout_a flag assist_driver
+xdriver vin vin vss vss en vss vss vgl_aps vout_a flag apsg_flag assist_driver
 cflag flag vss 5f
 
 * measured units, vout held at 1.2 V

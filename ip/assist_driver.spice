@@ -1,5 +1,5 @@
 * assist_driver
-.subckt assist_driver vina vin vss cmp en test arm vgl vout flag
+.subckt assist_driver vina vin vss cmp en test arm vgl vout flag aps_g
 
 * arming condition
 xmtp testb test vina vina sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static logic, minimum size
@@ -32,8 +32,8 @@ xmf2p nf fire_en vina vina sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmf1n nf cmp f1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmf2n f1 fire_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmf3p fi nf vina vina sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ taper of about 5 per stage into the switch gate
-xmf3n fi nf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmf4p aps_g fi vina vina sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmf3n fi nf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the wide pull-up of the last stage on for the release
+xmf4p aps_g fi vina vina sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ the rising gate edge turns the switch off, twice the width of the pull-down for the release
 xmf4n aps_g fi vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ strong pull-down, the falling gate edge turns the switch on
 
 * auxiliary power switch
@@ -52,7 +52,7 @@ xmsw8 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.
 xmsw9 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
 xmsw10 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
 xmsw11 vout aps_g xa vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-xmcas xa vgl vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=1080 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at vgl from the unit's own 2/0.5 finger, 1080 fingers are 90 units, 7.7 to 11.8 mA over corners
+xmcas xa vgl vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=948 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at vgl from the unit's own 2/0.5 finger, 948 fingers are 79 units, 6.8 to 10.4 mA over corners, so a 3 ns release at ff stays under the overshoot row
 
 * flag buffer
 xmfl1p cmpb cmp vina vina sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

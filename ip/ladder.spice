@@ -195,8 +195,12 @@ xtp61 s3_1 trim4b tap_ast vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 
 * divider at the comparator input
 * tap_ast sees vout through these at speed, and the tree only restores the dc level
+* The fast ratio matches the dc ratio, so the two capacitors carry equal currents and put none
+* into the tree. A fast ratio of 0.75 fired 0.5 ns sooner but pushed 85 uA into the string at each
+* 45 mV/ns rise of vout, which lifted tap_hi and shed units, and left tap_ast high-passed, so
+* the threshold still sat low microseconds after the soft-start ramp.
 xcast_hi vout tap_ast sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58 $ 0.5 pf, large against the input pair's gate
-xcast_lo tap_ast vss sky130_fd_pr__cap_mim_m3_1 w=14.59 l=14.59 $ sets the fast ratio to 0.6/1.15 with about 20 ff of gate load
+xcast_lo tap_ast vss sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2 $ 0.41 pf, with about 40 ff of the pair's gate sets the fast ratio to 0.6/1.15
 
 * wire loads
 cw_tap_ast tap_ast vss 3f

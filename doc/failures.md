@@ -50,9 +50,8 @@ The load and bias resistors were drawn 100 and 330 um long at 0.35 um width, abo
 ## Dead-zone comparators: both outputs set and reset the latch at once
 The pmos core resets both outputs low, and both rise together before the latch splits them. Inverters that tripped at half of vin saw both rise, set and reset the latch at once, and left its state to whichever released last, so at 1.95 V both comparators read inp above inn with 5 mV the other way (dz_offset bench at ff). The first inverters now trip near three quarters of vin. At tt the edges then sit within 0.03 mV of 1.21 and 1.19 V, while ss and ff still show -8 and +9 to +30 mV (dz_offset bench, nominal devices), which is open.
 
-## Steady bench: the loop runs away at 1.95 V (open)
-In the 1 mA window at 1.95 V vout rose to 1.8 V and later fell below zero (steady bench at tt). The likely cause is that a fast rise of vout pushes the assist comparator's tail gate off through CP, its output then sits high, and the armed APS and the boosted code drive vout further up. A controller change that disarmed the assist when the flag read high at four clock edges in a row above the dead zone was tried and taken out again: in the transient bench at tt the APS relaxation after the step read as a stuck flag, the assist was disarmed mid-recovery and vout fell to -3.6 V (undershoot_mv 4833). The comparator itself must fail safe, with its output low when its tail is off. This stays open, and the steady rows are pending.
-
+## Steady bench: the loop runs away at 1.95 V
+In the 1 mA window at 1.95 V vout rose to 1.8 V and later fell below zero (steady bench at tt). A fast rise of vout pushed the assist comparator's tail gate off through CP, its output then sat high, and the armed APS and the boosted code drove vout further up. A controller change that disarmed the assist when the flag read high at four clock edges in a row above the dead zone was tried and taken out again: in the transient bench at tt the APS relaxation after the step read as a stuck flag, the assist was disarmed mid-recovery and vout fell to -3.6 V (undershoot_mv 4833). The comparator was rebuilt to fail safe (next entries); the steady bench no longer runs away, and the loop's own swings are an open entry below.
 ## Dead-zone comparators: the latch's state biased the next decision
 A latch driven straight from the StrongARM's outputs loads them differently according to its state, which gave 1 to 10 mV of hysteresis (1 mV and 3 mV steps at tt and ff). Each output now drives an inverter of its own, and the latch sits behind them.
 
@@ -133,3 +132,34 @@ The ramp moves the comparator inputs by 45 uV a clock. With the default reltol t
 
 ## Dead-zone comparators: the output alternated near an edge
 Even with the tighter tolerance, sample 5 at tt crossed the upper edge three times (dz_offset, 30 samples). On a ramp of 10 uV a clock with ideal inputs the output flipped 21 times over about 0.3 mV of input at tt and at ff, because each decision's kick leaves the next one leaning the other way. The foot of each preamplifier load is now a 3.7 kohm resistor that a switch shorts on the side that won, which gives 0.6 to 0.67 mV of hysteresis at the input at every corner, and the same ramp flips once each way. The edges on the falling ramp move by about 0.3 mV at the input.
+
+## Assist comparator: output held by the coupled gate (DR-10)
+The first comparator took the pull-up of its output stage from the tail gate, which CP couples to vout. When the APS lifted vout back through the threshold, the rise pushed that gate off, so the output held its last state and the APS stayed on for about 300 ns with vout near 1.72 V (transient bench at tt). The comparator now has a static tail mirrored from ib_ast beside the coupled one, and its second stage compares o2 against a static copy of ib_ast, so the inputs set the output at any vtg. A tail device and an extra pull-up on ob follow the APS gate, so the comparator runs at tens of microamps while it fires and lets go 1.8 to 2.5 ns after vout rises back through 1.150 V at 45 mV/ns (assist_release bench at tt, ss and ff).
+
+## Assist comparator: a source into d2 let the APS go with vout below the threshold
+A current source into d2, switched by the APS gate, sped the release to 0.7 ns at tt, because the mirror already pulled hard when the inputs turned back. With vout held at 1.10 V, 50 mV below the threshold, its current outweighed the pair's share of the boosted tail, the comparator let go, and the APS oscillated (aps_current bench, 0.9 mA at tt instead of 8 mA). It was replaced by a clamp on o2 that is switched by the APS gate.
+
+## Assist comparator: a clamp switched by cmp moved the trip by 21 mV
+The o2 clamp, switched by cmp, pulled o2 back below the second stage's trip before the boosted tail had arrived, which formed a loop around the last two stages. The trip measured armed in the trim bench moved 21 mV below 1.150 V at tt and the ss sweep never fired. The clamp is now switched by the APS gate, and is long (l=2) so that the clamp does not outweigh the pair at ss with vout held at 1.10 V; at l=1 the APS let go there.
+
+## Assist comparator: four boost devices put the pair in strong inversion
+With four boost devices the tail carried over 200 uA while the APS was on. The pair then needed far more than the 50 mV of input it gets during the release to steer the tail, o2 fell slowly, and the release took 3.2 ns at ff. One device is enough.
+
+## Assist comparator: slow second firing after a release
+After each release vout rises by about 100 mV, and CP pushes the tail gate up by nearly as much, which leaves the coupled tail a sixteenth of its rest current until MRC restores it some 50 ns later. During the APS relaxation after the step, each later firing therefore came 6 to 7 ns after vout crossed 1.150 V, and the relaxation minima fell to 1.037 V, below the first dip (transient bench at tt, 201.7 mV of undershoot). The boost tail now follows the APS gate down at once and back up through a slow pull-up, so it stays on for some tens of nanoseconds after each release.
+
+## Ladder: a fast ratio of 0.75 at the comparator input
+A larger capacitor from vout to tap_ast than the dc ratio calls for made the overdrive grow 1.4 times faster on a falling ramp (delay 4.1 instead of 4.8 ns at tt). It also pushed current into the string at every change of vout, which the tree carries to the trim taps: 1.9 uA during the soft start, which held vout near 1.1 V until the step, and 85 uA spikes during each 45 mV/ns rise of the APS relaxation, which lifted tap_hi and shed units (transient bench at tt). It also high-passed tap_ast, so the threshold sat low for microseconds after the soft-start ramp. The capacitors again match the dc ratio.
+
+## Assist comparator: untrimmed threshold drift over temperature and supply (open)
+With the code chosen at 27 C and 1.8 V, the threshold moves by 6.8 mV at ss, -40 C, 1.5 V and 7.6 mV at ff, 85 C, 1.95 V on nominal devices (trim bench), against 4 mV after trim. This stays open with the assist_offset_trimmed row.
+
+## dz_offset: a shared reference and a fast ramp
+To keep the bench within a CI budget, each edge got its own ladder and ramp at 1 mV a clock instead of one 12 us ramp through both edges. With one vref_ss shared by the two comparators, which the bench brings to their edges at the same moment, each kicked the other's reference and both outputs went back for six clocks. With one reference for each edge the outputs still changed five times near the edge at tt and ff until reltol was tightened tenfold, as on the old ramp. The taps also lag vout by about 4 mV on the faster ramp, so an edge is now read as the tap voltage at the decision over that ladder's own dc ratio, from an operating point (0.58, 0.56 and 1.03 mV of edge error at tt, ss and ff on nominal devices).
+
+## Trim bench: the fine sweep missed the trip
+The fine sweep spanned 2.5 mV above the interpolated coarse crossing but only 0.5 mV below it, so a trip 1 mV below the interpolated point was never found (ff, code 16). The fine sweep now spans a coarse step on each side.
+
+## Loop: vout swings after the load step (open)
+With the assist path letting go, vout no longer sticks near vin after the step, but the code does not settle at 4 mA: vout swings between about 1.12 and 1.28 V with a period near 200 ns to the end of the run, and the assist fires at some of the lows (transient bench at tt, ss and ff). The steady bench shows the same swings in the 1 mA and 4 mA windows (dc_error_mv 38 to 79 mV). Each firing adds a two-unit boost on top of the APS pulse, which looks likely to sustain the swing, but the cause is not pinned down. This stays open with the recovery, dc_accuracy and assist_quiet rows.
+
