@@ -87,35 +87,56 @@ def write_sweep(path, sweep, corner):
             handle.write(f"{code},{vout:.4f},{flag}\n")
 
 
-def thresholds(run, codes, armed):
-    """DC trip of vout, falling, for each code; vout is forced with no series resistance,
-    so the assist switch firing once armed cannot move it."""
-    if armed:
-        fixture = FIXTURE.format(root=run.root, test=0, arm="{vdd}")
-    else:
-        fixture = FIXTURE.format(root=run.root, test="{vdd}", arm=0)
-    name = "armed" if armed else "test_mode"
-    deck = [f"trim threshold, {name}\n{run.header}\n{run.netlist}\n{fixture}", "vforce vout 0 1.2"]
+ARMED_WINDOW_V = 0.005
+ARMED_STEP_V = 0.00025
+
+
+def test_mode_trips(run, codes):
+    """DC trip of vout, falling, for each code in test mode, where the assist switch is off."""
+    fixture = FIXTURE.format(root=run.root, test="{vdd}", arm=0)
+    deck = [f"trim threshold, test mode\n{run.header}\n{run.netlist}\n{fixture}", "vforce vout 0 1.2"]
     deck += [f"vtrim{bit} trim{bit} 0 0" for bit in range(5)]
     deck.append(".control\nsave v(flag) v(vout)")
     for index, code in enumerate(codes):
         set_trim(deck, code, run.vdd)
-        deck.append("dc vforce 1.20 1.10 -0.002")
+        deck.append("dc vforce 1.20 1.10 -0.004")
         deck.append(f"meas dc coarse{index} when v(flag)={0.5 * run.vdd} rise=1")
-        # the coarse crossing is interpolated between two 2 mV points, so the fine sweep spans
-        # a coarse step on each side of it; a bottom only 0.5 mV below missed a trip that lay
-        # 1 mV below the interpolated point
-        deck.append(f"let top = coarse{index} + 0.0025")
-        deck.append(f"let bottom = coarse{index} - 0.0025")
-        deck.append("dc vforce $&top $&bottom -0.00004")
+        # the coarse crossing is interpolated between two 4 mV points, so the fine sweep spans
+        # a coarse step on each side of it
+        deck.append(f"let top = coarse{index} + 0.0045")
+        deck.append(f"let bottom = coarse{index} - 0.0045")
+        deck.append("dc vforce $&top $&bottom -0.0002")
         deck.append(f"meas dc trip{index} when v(flag)={0.5 * run.vdd} rise=1")
     deck.append(".endc\n.end\n")
+    return read_trips(run, "test_mode", deck, codes)
+
+
+def armed_trips(run, codes, centres):
+    """DC trip of vout, falling, armed and with test low, within a window about each code's
+    test-mode trip. vout is forced with no series resistance, so the assist switch cannot
+    move it. Each point past the trip needs gmin stepping, as the switch's gate feeds back
+    into the comparator, so a sweep over the whole range took two minutes a run."""
+    fixture = FIXTURE.format(root=run.root, test=0, arm="{vdd}")
+    deck = [f"trim threshold, armed\n{run.header}\n{run.netlist}\n{fixture}", "vforce vout 0 1.2"]
+    deck += [f"vtrim{bit} trim{bit} 0 0" for bit in range(5)]
+    deck.append(".control\nsave v(flag) v(vout)")
+    for index, (code, centre) in enumerate(zip(codes, centres)):
+        set_trim(deck, code, run.vdd)
+        top, bottom = centre + ARMED_WINDOW_V, centre - ARMED_WINDOW_V
+        deck.append(f"dc vforce {top:.5f} {bottom:.5f} -{ARMED_STEP_V}")
+        deck.append(f"meas dc trip{index} when v(flag)={0.5 * run.vdd} rise=1")
+    deck.append(".endc\n.end\n")
+    return read_trips(run, "armed", deck, codes,
+                      f"the armed trip is more than {ARMED_WINDOW_V * 1e3:.0f} mV from the test-mode trip")
+
+
+def read_trips(run, name, deck, codes, hint=""):
     log, _ = run.ngspice(name, "\n".join(deck))
     trips = []
     for index in range(len(codes)):
         found = re.search(rf"(?m)^trip{index}\s*=\s*(\S+)", log)
         if not found:
-            run.fail(f"no flag crossing for code {codes[index]}; see {name}.log")
+            run.fail(f"no flag crossing for code {codes[index]}{'; ' + hint if hint else ''}; see {name}.log")
         trips.append(float(found.group(1)))
     return trips
 
@@ -126,8 +147,11 @@ def main():
     write_sweep(os.path.join(run.folder, "sweep.csv"), sweep, run.corner)
     code = choose_code(sweep)
 
-    trimmed, untrimmed = thresholds(run, [code, MIDDLE_CODE], armed=True)
-    (test_mode,) = thresholds(run, [MIDDLE_CODE], armed=False)
+    # every dc point costs about a quarter of a second with this comparator, so only the middle
+    # code is found in test mode; the chosen code's window is placed from it by the nominal step
+    (test_mode,) = test_mode_trips(run, [MIDDLE_CODE])
+    estimate = test_mode - (code - MIDDLE_CODE) * STEP_V
+    trimmed, untrimmed = armed_trips(run, [code, MIDDLE_CODE], [estimate, test_mode])
     print(f"code = {code}")
     print(f"offset_mv = {abs(trimmed - THRESHOLD_V) * 1e3:.3f}")
     print(f"offset_untrimmed_mv = {abs(untrimmed - THRESHOLD_V) * 1e3:.3f}")

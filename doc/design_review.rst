@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed. Each finding below names the failing case, its
 severity, the fix now in the design, and the test or run that covers it, with its result so far.
-Results are from the schematics, in the ``signoff run`` of ``.ci/run`` on commit fc3a27d, unless
-another run is named.
+Results are from the schematics. For DR-1 to DR-9 they are from the ``signoff run`` of ``.ci/run`` on
+commit fc3a27d, unless another run is named; for DR-10 to DR-27 and the review of the new assist
+comparator, from the ``signoff run`` of ``.ci/run`` on a clean clone of commit a3163c1.
 
 .. list-table::
    :header-rows: 1
@@ -62,9 +63,9 @@ another run is named.
      - Tail gate fed from vbp_a through MRC, held at vbp_a by a switch until arm; arm rises only at
        the first entry into the dead zone from below, and the controller ignores a flag that has
        not been seen low since arming.
-     - assist_start block bench (``signoff sim`` at each corner, outside CI), tail current 1 us
-       after en: 1.21, 2.98 and 4.48 uA at ss, tt and ff (alive). transient at ss: the assist fires after the step (25 firings) and the undershoot
-       is 196.9 mV (open through the comparator's delay).
+     - Superseded by DR-26: the comparator has no hold switch or start-up sink now, and its static
+       tail from ib_ast runs from en. transient at every corner, step 2 us after en (DR-27): the
+       assist fires after the step at every corner (results under DR-10).
    * - DR-7
      - A whole-circuit quiescent run with the controller as transistors takes 28 to 56 CPU-minutes.
      - medium

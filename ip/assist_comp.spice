@@ -39,7 +39,7 @@ xmn2 o2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * threshold, because its current outweighed the pair's share of the boosted tail.
 xmclamp d2 d2 o2 o2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts only once o2 is a threshold above d2
 xmcl1 o2 o2 ocl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ w/l a 48th of xmb1n, so o2 settles well above the trip; at l=1 the aps let go at ss with vout held at 1.10 V
-xmcl2 ocl apson vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
+xmcl2 ocl apson vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum; on the o2 side it added its drop to the clamp and the release took 3.8 ns at ss
 
 * second stage, a current comparison
 * The pull-up is a static copy of ib_ast, never the coupled gate, so ob is set by o2 at any vtg.

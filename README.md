@@ -140,9 +140,16 @@ controller, which then shifts two units a clock, and holds off down-steps for tw
 
 At enable, drive_bias settles vgl while the soft start holds vref_ss at zero for about 200 ns, then
 vref_ss rises through a two-pole RC, so that the loop, which adds one unit a clock, tracks the target
-from code zero. The assist comparator's tail gate is held at its bias until the controller arms the APS,
-at the first entry into the dead zone after the loop has been below it, and the controller ignores a flag
-that has not been seen low since arming.
+from code zero. The controller arms the APS at the first entry into the dead zone after the loop has been
+below it, and the driver ignores a flag that has not been seen low since arming. Nothing that biases the
+assist comparator depends on arm or test, so test mode biases it exactly as operation does.
+
+The assist comparator's tail has three parts. A static part mirrored from ib_ast is always on, so the
+inputs set the output at any bias of the coupled part. The coupled part's gate follows vout through CP, so
+a fast fall of vout raises its current exponentially. A boost part follows the APS gate down at once and
+back up over some tens of nanoseconds, so the comparator runs at tens of microamps while it fires and just
+after, lets go within about 2.5 ns of vout rising back through the threshold, and fires again quickly if
+vout falls once more. After a step the APS therefore relaxes around 1.150 V as a train of short firings.
 
 ## Trim
 
