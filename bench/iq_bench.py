@@ -16,6 +16,9 @@ STOP = 3e-6
 WINDOW = (2.3e-6, 3e-6)
 REPLAY_FROM = 2.1e-6
 REPLAY_EN = 50e-9
+# the replay runs a little past the window, whose end, 3e-6 - 2.1e-6 in floating point, lies just
+# beyond 0.9 us and read as outside a replay that stopped exactly there
+REPLAY_MARGIN = 10e-9
 OUTPUT_LOAD = "2f"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 GATES = "build/synth/ldo_ctrl.sp"
@@ -97,7 +100,7 @@ def controller_deck(header, data, vdd):
     outputs = [port for port in ports[2:] if port not in INPUTS]
     lines += [f"cl_{port} {port} 0 {OUTPUT_LOAD}" for port in outputs]
     lines.append(f"xctrl {' '.join(['vpwr', '0'] + ports[2:])} ldo_ctrl_gates")
-    lines += [".control", "save i(vpwr)", f"tran 0.5n {STOP - REPLAY_FROM:.4e}",
+    lines += [".control", "save i(vpwr)", f"tran 0.5n {STOP - REPLAY_FROM + REPLAY_MARGIN:.4e}",
               "set wr_singlescale", "set wr_vecnames", "wrdata ctrl.dat i(vpwr)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -86,3 +86,167 @@ comparator, from the ``signoff run`` of ``.ci/run`` on a clean clone of commit a
        margin is a locked row.
      - bias_loop ``phase_margin_deg``: 88.5, 88.3 and 90.3 degrees at ss, tt and ff (met).
        unit_current bench at every corner (met).
+   * - DR-10
+     - ff, 4 mA step: the rise of vout pushes the comparator's coupled tail gate off, and its output
+       holds the APS on (first build: vout held at 1.72 V for about 300 ns at tt).
+     - high
+     - Static tail from ib_ast beside the coupled one, second stage against a static copy of ib_ast,
+       boost tail and ob pull-up from the APS gate, o2 clamped while the APS is on (assist_comp).
+     - assist_release (own row, 3 ns): 2.26, 1.35 and 2.53 ns at tt, ss and ff (assist_release bench, ``signoff sim`` on the tree of commit 673e642) (met). transient: the APS lets go after a train of
+       short firings within about 0.4 us at every corner; overshoot_mv and recovery_us are void
+       because the loop then swings (open, ``doc/failures.md``).
+   * - DR-11
+     - ss, 1.5 V, -40 C: vgl cannot fall low enough for the units.
+     - high
+     - Already handled: resistor current mirrored into the unit replica.
+     - unit_current: 102.8, 93.9 and 115.0 uA at tt, ss and ff (met).
+   * - DR-12
+     - recovery_us stopped at the first 1.19 V crossing.
+     - high
+     - Last exit from the band of the final 500 ns, whose mean and width must pass.
+     - transient recovery_us: the runs fail the band check at every corner (open).
+   * - DR-13
+     - ss: vgl rises 78 mV while the code climbs two units a clock.
+     - high
+     - 40-finger class-A sink and 20 pF on vgl; vgl_aps a decoupled copy for the APS cascode.
+     - array_climb (own row, 10 mV): 5.5, 4.8 and 4.6 mV at ss, tt and ff (met). aps_kick (own row, 10 mV): 5.5, 7.0 and 8.1 mV (met).
+   * - DR-14
+     - The comparator's mismatch exceeds the trim range.
+     - high
+     - Pair w=10 l=1 and lvt mirror w=2 l=2.
+     - trim, 30 samples at each corner and temperature: the partial ``.ci/run`` on 673e642 finished 48 runs at tt (30 at -40 C, 18 at 85 C) before it was stopped; their untrimmed offsets were 9.8 mV rms and up to 18.9 mV, and the design review measured a sigma of 10 to 13 mV (open, AR-3).
+   * - DR-15
+     - Threshold drift alone exceeds the trimmed limit.
+     - high
+     - Current comparison against a single copy of ib_ast; lvt mirror.
+     - trim: nominal devices, code chosen at 27 C: 0.2, 4.4 and 7.5 mV after trim at tt, ss (-40 C) and ff (85 C); the 48 tt sample runs stayed within 3.4 mV (open).
+   * - DR-16
+     - The trim was chosen and judged in test mode.
+     - high
+     - Code chosen in test mode, threshold measured armed with test low.
+     - trim bench as described; mode_shift_mv printed beside it (0.13 mV or less on nominal devices at every corner, up to 3.4 mV in the tt samples).
+   * - DR-17
+     - The dead-zone comparators chatter, and dz_offset recorded the chatter.
+     - high
+     - One ladder and ramp for each edge, from 60 mV outside it; a run with more than one
+       transition fails; edge read from the tap over the ladder's dc ratio.
+     - dz_offset: nominal edge errors 0.58, 0.56 and 1.03 mV at tt, ss and ff with one transition each (``signoff sim`` on 673e642); 30 samples at tt: one transition each, edge sigma 3.1 mV (upper) and 4.2 mV (lower) at vout (met; stretch rows print the sigma).
+   * - DR-18
+     - en low leaves bias currents running.
+     - medium
+     - en stops every bias branch; nothing biasing the assist comparator depends on arm.
+     - disabled bench and dz_idle, bias_off rows: dz_idle 0.010 to 0.032 uA at every corner (met); disabled bench at 1.4 uA or less with flag high at ff (AR-8).
+   * - DR-19
+     - One firing gives two boosts, three edges late.
+     - medium
+     - One boost per firing, none once vout is back in or above the dead zone.
+     - logic bench (Icarus), single pulse and pulse train: 0 failures, 0 unknown outputs (met).
+   * - DR-20
+     - Unit current spreads out of range in mismatch.
+     - medium
+     - Larger mirrors and OTA pair, two-finger replica.
+     - unit_current_mismatch, 30 samples at ss and ff: 84.6 to 99.3 uA at ss and 105.7 to 120.1 uA at ff (met).
+   * - DR-21
+     - drive_bias OTA leaves saturation.
+     - medium
+     - Headroom rework of the OTA.
+     - bias_headroom (own row, margin 0 mV or more): 87, 358 and 231 mV at ss, tt and ff (met).
+   * - DR-22
+     - The set-up commands and figures that a crash can pass.
+     - medium
+     - ``make typ`` and ``make test`` install what they need; command benches fail on an aborted
+       analysis and on a share of zero or less; assist_start and assist_static left the project.
+     - ``.ci/run`` on a clean clone with an empty HOME: both attempts in this round were stopped before their end (README, Run time).
+   * - DR-23
+     - The APS at 12 mA could not meet the overshoot row at ff.
+     - high
+     - APS cascode of 79 unit fingers.
+     - aps_current (own row, 6 to 10.5 mA): 8.13, 6.07 and 9.12 mA at tt, ss and ff (met).
+   * - DR-24
+     - recovery_us could never read above 1.5 us.
+     - high
+     - The transient run ends 3 us after the step.
+     - transient bench, 5.2 us runs.
+   * - DR-25
+     - A recovered ff limit cycle could fail the band check.
+     - high
+     - Band judged by its mean and width.
+     - transient recovery_us at ff: width 151 mV (open, the loop swings).
+   * - DR-26
+     - Test mode and operation biased the comparator differently.
+     - high
+     - No hold switch or sink; nothing in assist_comp sees arm or test.
+     - trim mode_shift_mv at tt: 0.13 mV on nominal devices.
+   * - DR-27
+     - Nothing proved the comparator's bias awake at the wake-up limit.
+     - medium
+     - The load steps 2 us after en.
+     - transient: the assist fires after the step at every corner; undershoot printed 160.9, 174.1 and 139.8 mV at tt, ss and ff
+       (the runs count as void, see DR-12).
+
+Review of the new assist comparator
+-----------------------------------
+
+The comparator and driver were given to two reviewers, each with the specification and the block
+alone, working apart. Their copy is the one in commit a3163c1 less the slow release of the boost tail
+(its gate then followed the APS gate directly), which was added after the copy was made. They ran 39 and 29 ngspice runs of the assist core with drive_bias
+and the soft start, vout forced by an ideal source, at tt, ss and ff and at ff with 1.5 V. Their decks
+are not part of the project. Both found the same faults; the cases that failed, and what now covers
+each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 18 34
+
+   * - Case
+     - What the block did
+     - Result
+     - Covered by
+   * - AR-1
+     - With vout 16 to 40 mV below the threshold, on a slow ramp or held, the APS switches on and off
+       instead of staying on (ss: 70 turn-ons in 200 ns at 1.13 V), because the pull-up on ob and the
+       o2 clamp, both switched by the APS gate, outweigh the pair at small overdrive.
+     - fail, open
+     - aps_current holds at 1.10 V at every corner (50 mV below); a bench with vout held 20 mV below
+       the threshold is not built yet (pending ``assist-chatter``).
+   * - AR-2
+     - Delay on the 20 mV/ns ramp 4.1, 4.7 and 2.7 ns at tt, ss and ff against 2 ns.
+     - fail, open
+     - assist_delay row (pending).
+   * - AR-3
+     - Untrimmed threshold sigma at vout 12.2, 12.9 and 12.0 mV at tt, ss and ff over 30 samples of
+       the whole core, and 10.1 mV at tt over 30 copies of ladder and comparator alone, against 8 mV.
+     - fail, open
+     - trim, 30 samples at each corner and temperature (offset_untrimmed_mv printed).
+   * - AR-4
+     - With vtg forced to vina, ib_ast is dragged up through MRC and the static tail dies with it, so
+       the comparator never fires (tt, ss); at ff ob floats and the APS pulses with vout at 1.19 V.
+     - fail, open
+     - not covered yet (pending ``assist-failsafe``).
+   * - AR-5
+     - With vtg forced to vss the tail carries about 200 uA, the pair cannot steer it, and cmp stays
+       high up to vout 1.30 V.
+     - fail, open
+     - not covered yet (pending ``assist-failsafe``).
+   * - AR-6
+     - The boost tail, the ob pull-up and the o2 clamp follow the APS gate, which en, arm and test gate,
+       so the comparator is biased differently while firing in operation than in test mode, where the
+       chatter of AR-1 cannot be seen.
+     - fail, open
+     - trim mode_shift_mv (printed, own row at tt not built yet; pending ``assist-testmode``).
+   * - AR-7
+     - A fast fall to 1.16 V fires the APS for 5 ns at tt and pulses at ss, because the divider's fast
+       ratio is not matched to its dc ratio with the larger input pair.
+     - fail, open
+     - not covered yet (pending ``assist-divider``).
+   * - AR-8
+     - With en low, cmp and flag sit high.
+     - minor, open
+     - disabled bench (flag is not yet one of its figures).
+
+Cases that passed: the release at every corner (2.26, 2.48 and 2.39 ns, and 2.94 ns at ff with 1.5 V);
+no refiring with vout at 1.30 V; repeated drops from 50 ns to 1 us apart released cleanly, though the
+delay grew by up to 1.1 ns as the drops came closer; en falling while firing (APS off within 0.7 ns); the
+resting current at tt (2.20 uA); arm rising with vout already low. Not run: the whole regulator with its
+output capacitor, extracted layout, the trimmed offset, mismatch in the transient cases, the ss-hot and
+ff-cold crossings, and noise.

@@ -22,39 +22,40 @@ and III).
 ## Results
 
 Every figure below is from schematics (kit devices with junction areas and estimated wire loads; no
-layout is drawn yet), with the controller co-simulated, and was made by one `signoff run
-signoff/ldo.toml` of `.ci/run` on a clean clone of commit fc3a27d, on 2026-12-21, on 8 cores. The run's
-verdict is SIGNOFF OPEN: every row that is not met is listed in `signoff/pending` with its reason.
+layout is drawn yet), with the controller co-simulated. The whole-circuit figures are from the transient
+and steady runs of a `.ci/run` on a clean clone of commit 673e642, on 2026-12-22, on 8 cores, which was
+stopped before its end (see Run time), so no verdict of `signoff run` stands for this commit. The other
+figures are from the `signoff sim` runs named below them. Every row that is not met is listed in
+`signoff/pending` with its reason.
 Corners: tt at 1.8 V and 27 C; ss at 1.5 V and -40 C with high resistors and capacitors (223 pF of
 output capacitance); ff at 1.95 V and 85 C with low ones (178 pF).
 
+The assist path now lets go. After the step the APS relaxes around 1.150 V as a train of short firings
+for about 0.4 us while the code climbs, and then stops firing. The loop does not settle at 4 mA, though:
+vout swings between about 1.13 and 1.30 V with a period near 430 ns to the end of the run at every corner,
+and the assist fires at some of the lows. Because the settled band of the last 500 ns is 151 to 164 mV
+wide, the measurement fails every transient run, so none of its figures counts; the figures that those
+runs printed are given in brackets.
+
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| Undershoot, 20 uA to 4 mA in 2 ns (undershoot_typ) | 180 mV at tt | 157.8 mV | | | met |
-| Undershoot at every corner, extracted core (undershoot) | 180 mV | 157.8 mV | 196.9 mV * | 156.2 mV | open: ss, and no layout |
-| Recovery into the dead zone | 1.5 us | 1.27 us | 1.88 us * | 1.73 us | open: ss and ff |
-| Wake-up to within 2 % at 20 uA | 2 us | 1.57 us | not settled by the step | 1.12 us | open: ss |
-| Mean DC error, 20 uA to 4 mA, 1.5 and 1.95 V | 24 mV | 146 / 730 mV | 77 / 700 mV | 126 / 552 mV | open |
-| Assist firings under steady 20 uA and 4 mA | 0 | 2 / 1 | 1 / 2 | 2 / 2 | open |
-| Phase margin of the drive_bias loop | 60 deg | 88.3 deg | 88.5 deg | 90.3 deg | met |
-| Quiescent current of the assist path | 3 uA at tt | 1.20 uA | | | met |
-| Quiescent current of the macro beyond 20 uA | 80 uA at tt | 47.5 uA (31.0 analog, 16.5 controller) ** | | | met |
-| Assist threshold after trim, 30 samples, -40 and 85 C | 4 mV | | | | open: 141 of 180 sample runs have an untrimmed threshold outside the trim range; the other 39 trim to 0.25 to 8.7 mV |
+| Undershoot, 20 uA to 4 mA in 2 ns (undershoot_typ) | 180 mV at tt | (160.9 mV) | | | open: void run |
+| Undershoot at every corner, extracted core (undershoot) | 180 mV | (160.9 mV) | (174.1 mV) | (139.8 mV) | open: void runs, no layout |
+| Recovery into the dead zone | 1.5 us | not settled | not settled | not settled | open |
+| Overshoot after the step (own row) | 60 mV | (113 mV) | (92 mV) | (108 mV) | open: void runs |
+| Wake-up to within 2 % at 20 uA | 2 us | (1.03 us) | (1.68 us) | (1.04 us) | open: void runs |
+| Mean DC error, 20 uA to 4 mA, 1.5 and 1.95 V | 24 mV | 11.4 / 22.3 mV | 15.9 / 28.2 mV | 13.0 / 13.4 mV | open |
+| Assist firings under steady 20 uA and 4 mA | 0 | 0 / 14 | 3 / 9 | 0 / 35 | open |
+| Phase margin of the drive_bias loop | 60 deg | 77.3 deg | 80.3 deg | 77.9 deg | met (signoff sim bias_loop) |
+| Quiescent current of the assist path and of the macro | 3 uA and 80 uA at tt | @IQ@ | | | see iq |
+| Assist threshold after trim, 30 samples, -40 and 85 C | 4 mV | 3.4 mV or less in 48 runs | (4.4 mV nominal, -40 C) | (7.5 mV nominal, 85 C) | open: the partial run stopped after 48 tt runs; nominal ss and ff from signoff sim trim |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met (Icarus) |
+| Dead-zone edges, 30 samples at tt, one transition each (own row) | 1 | 1 in every sample; sigma 3.1 mV upper, 4.2 mV lower | | | met (stretch rows print the sigma) |
+| Every own block row (unit current in mismatch, vgl rise while climbing, APS kick, bias headroom, dead-zone toggles, decision time, edge error) | | met | met | met | signoff sim on 673e642 |
 | Flow slack and violations | 0 | | | | not built |
 | Model undershoot within 15 % of the transistors | 15 % | | | | not built |
 
-The mean DC error lists 1.5 V and 1.95 V. * The ss transient run printed these figures, but because its wake-up failed the measurement exited with an error, so signoff counts that run as giving no value. ** From `signoff sim signoff/ldo.toml iq --corner tt` on commit 9bbcb60, after the controller's ground in the replay deck was mended (in the CI run the controller's share read -0.011 uA and the row was met on the analog share alone). Stretch rows, which gate nothing: undershoot 120 mV (not met),
-untrimmed assist threshold (up to 26.4 mV in the sample runs that trimmed), dead-zone edge offsets over 30
-samples at tt (upper edge -17.1 mV mean and 10.9 mV sigma, lower edge +4.5 mV mean and 10.5 mV sigma,
-from the 10 samples whose run measured both edges), and the model rows (not built).
-
-The waveform of the transient bench at tt (below) shows more than the rows do. After the step the APS
-holds vout near 1.72 V for about 300 ns, because the rise of vout pushes the assist comparator's tail gate
-off through CP and its output then stays high. vout then swings between 1.1 and 1.75 V and has not
-settled at 4 mA by the end of the run, although the recovery figure, by its definition from the last
-firing, is met at tt. Overshoot has no row yet. The steady bench shows the same mechanism at 1.95 V,
-where the loop runs away in the 1 mA window. `doc/failures.md` lists this and the other open faults.
+The mean DC error and the firings list 1.5 V and 1.95 V.
 
 ![transient bench at tt](doc/transient_tt.png)
 
@@ -65,25 +66,36 @@ of that run. The script needs matplotlib, which CI does not use or install.)
 
 | Figure | Target | tt | ss | ff |
 |---|---|---|---|---|
-| Unit current, vout at 1.2 V (0.6, 0.3 and 0.75 V across) | 80 uA or more at ss, 130 uA or less at ff | 106.9 uA | 82.5 uA | 125.6 uA |
-| Quarter-width unit current | a quarter of the unit | 26.7 uA | 20.6 uA | 31.4 uA |
-| drive_bias supply current | 15 uA at tt | 14.0 uA | 10.8 uA | 16.5 uA |
-| vgl settled after en | 300 ns | 141 ns | 207 ns | 105 ns |
-| APS current, vout at 1.10 V | 6 mA or more at ss, 12 mA or less at ff | 10.0 mA | 7.7 mA | 11.8 mA |
-| Assist delay, vout crossing 1.150 V on a 20 mV/ns ramp through the ladder, to the comparator output | 2 ns at ss and ff | 4.68 ns | 5.28 ns | 4.22 ns |
+| Unit current, vout at 1.2 V (0.6, 0.3 and 0.75 V across) | 80 uA or more at ss, 130 uA or less at ff | 102.8 uA | 93.9 uA | 115.0 uA |
+| Quarter-width unit current | a quarter of the unit | 25.7 uA | 23.5 uA | 28.7 uA |
+| drive_bias supply current | 30 uA at tt (own row) | 26.9 uA | 21.2 uA | 32.6 uA |
+| vgl settled after en | 300 ns | 73 ns | 134 ns | 50 ns |
+| APS current, vout held at 1.10 V | 6 to 10.5 mA | 8.13 mA | 6.07 mA | 9.12 mA |
+| Assist delay, vout crossing 1.150 V on a 20 mV/ns ramp through the ladder, to the comparator output | 2 ns | 4.82 ns | 5.48 ns | 3.32 ns |
+| APS release, vout rising back through 1.150 V at 45 mV/ns, to the APS gate within 10 % of vin | 3 ns | 2.26 ns | 1.35 ns | 2.53 ns |
+| Assist path quiescent current (vina), block bench | 3 uA at tt | 2.20 uA | 1.40 uA | 3.70 uA |
 
-The unit-current spread between ff and ss is 125.6 / 82.5 = 1.52:1, inside the 1.6:1 of the plan. The
-assist delay misses its 2 ns by more than a factor of two at every corner. Five recorded attempts, in
-`doc/failures.md`, show that the delay follows the comparator's static tail current: a tail of six units
-reaches 2.2 and 1.9 ns at ss and ff but draws 3.0 uA at tt, over the 3 uA row for the whole assist path.
+The block figures are from `signoff sim signoff/ldo.toml unit_current aps_current assist_release
+--corner tt,ss,ff` on the tree of commit 673e642 (the assist delay as printed by assist_release).
+
+The assist delay misses its 2 ns at every corner. Six recorded attempts, in `doc/failures.md`, show that
+it follows the tail current on the falling ramp, which the 3 uA row for the whole assist path bounds. The
+design review of the new comparator (`doc/design_review.rst`) found the APS switching on and off with
+vout 16 to 40 mV below the threshold, no fail-safe behaviour with the coupled tail gate forced to either
+rail, an untrimmed threshold sigma of 10 to 13 mV at vout against 8 mV, and a boost that follows the APS
+gate, which arm and test gate. These are open items in `signoff/pending`.
 
 ### Run time
 
-`.ci/run` on the clean clone of fc3a27d took 24 minutes of wall time on 8 cores (1,446 s for the sign-off
-run, 122 CPU-minutes in all). The longest bench is iq: 142 CPU-seconds for the whole circuit and 1,013 for the controller alone (129 and 1,029 in the rerun of the mended bench), over the 15 CPU-minutes that the plan allows. A transient run (5 us) took about
-3.8 CPU-minutes and a steady run (7 us) about 5 CPU-minutes, within the plan's 1 CPU-minute per simulated
-microsecond. Each of the trim bench's 180 runs takes about 20 CPU-seconds. (CPU times of single runs were
-read from the process table every 10 s during that run.)
+Two `.ci/run` attempts on clean clones were stopped before their end. The first (commit a3163c1) showed
+that the trim bench's 180 runs took about five minutes each with the new comparator, whose dc points
+each need gmin stepping; the bench was changed (`doc/failures.md`). The second (commit 673e642) ran the
+whole-circuit benches, the bias loop, the iq bench and 56 of the 180 trim runs in 17 minutes before it was
+stopped for lack of session time; its trim runs took 1.5 to 2 minutes each with eight at once. The
+whole-circuit transient (5.2 us) and steady (7 us) runs took about 8 and 10 minutes each with eight runs
+at once, and the dz_offset runs about 1.8 CPU-minutes each instead of about 6. A whole `.ci/run` is
+estimated at about an hour on 8 cores, over the 30 minutes that the plan aims at; the trim bench is the
+largest share.
 
 ## Use
 
