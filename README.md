@@ -47,7 +47,7 @@ runs printed are given in brackets.
 | Mean DC error, 20 uA to 4 mA, 1.5 and 1.95 V | 24 mV | 11.4 / 22.3 mV | 15.9 / 28.2 mV | 13.0 / 13.4 mV | open |
 | Assist firings under steady 20 uA and 4 mA | 0 | 0 / 14 | 3 / 9 | 0 / 35 | open |
 | Phase margin of the drive_bias loop | 60 deg | 77.3 deg | 80.3 deg | 77.9 deg | met (signoff sim bias_loop) |
-| Quiescent current of the assist path and of the macro | 3 uA and 80 uA at tt | @IQ@ | | | see iq |
+| Quiescent current of the assist path and of the macro beyond 20 uA | 3 uA and 80 uA at tt | 2.19 uA and 55.2 uA (46.1 analog, 9.1 controller) | | | met (signoff sim iq on the tree of c325af1) |
 | Assist threshold after trim, 30 samples, -40 and 85 C | 4 mV | 3.4 mV or less in 48 runs | (4.4 mV nominal, -40 C) | (7.5 mV nominal, 85 C) | open: the partial run stopped after 48 tt runs; nominal ss and ff from signoff sim trim |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met (Icarus) |
 | Dead-zone edges, 30 samples at tt, one transition each (own row) | 1 | 1 in every sample; sigma 3.1 mV upper, 4.2 mV lower | | | met (stretch rows print the sigma) |
