@@ -91,12 +91,18 @@ ARMED_WINDOW_V = 0.005
 ARMED_STEP_V = 0.00025
 
 
-def test_mode_trips(run, codes):
-    """DC trip of vout, falling, for each code in test mode, where the assist switch is off."""
-    fixture = FIXTURE.format(root=run.root, test="{vdd}", arm=0)
-    deck = [f"trim threshold, test mode\n{run.header}\n{run.netlist}\n{fixture}", "vforce vout 0 1.2"]
+def threshold_deck(run, name, test, arm):
+    """Deck head for a dc sweep of the forced vout; the trim sources are set per code."""
+    fixture = FIXTURE.format(root=run.root, test=test, arm=arm)
+    deck = [f"trim threshold, {name}\n{run.header}\n{run.netlist}\n{fixture}", "vforce vout 0 1.2"]
     deck += [f"vtrim{bit} trim{bit} 0 0" for bit in range(5)]
     deck.append(".control\nsave v(flag) v(vout)")
+    return deck
+
+
+def test_mode_trips(run, codes):
+    """DC trip of vout, falling, for each code in test mode, where the assist switch is off."""
+    deck = threshold_deck(run, "test mode", test="{vdd}", arm=0)
     for index, code in enumerate(codes):
         set_trim(deck, code, run.vdd)
         deck.append("dc vforce 1.20 1.10 -0.004")
@@ -116,10 +122,7 @@ def armed_trips(run, codes, centres):
     test-mode trip. vout is forced with no series resistance, so the assist switch cannot
     move it. Each point past the trip needs gmin stepping, as the switch's gate feeds back
     into the comparator, so a sweep over the whole range took two minutes a run."""
-    fixture = FIXTURE.format(root=run.root, test=0, arm="{vdd}")
-    deck = [f"trim threshold, armed\n{run.header}\n{run.netlist}\n{fixture}", "vforce vout 0 1.2"]
-    deck += [f"vtrim{bit} trim{bit} 0 0" for bit in range(5)]
-    deck.append(".control\nsave v(flag) v(vout)")
+    deck = threshold_deck(run, "armed", test=0, arm="{vdd}")
     for index, (code, centre) in enumerate(zip(codes, centres)):
         set_trim(deck, code, run.vdd)
         top, bottom = centre + ARMED_WINDOW_V, centre - ARMED_WINDOW_V
