@@ -161,7 +161,7 @@ To keep the bench within a CI budget, each edge got its own ladder and ramp at 1
 The fine sweep spanned 2.5 mV above the interpolated coarse crossing but only 0.5 mV below it, so a trip 1 mV below the interpolated point was never found (ff, code 16). The fine sweep now spans a coarse step on each side.
 
 ## Trim bench: five CPU-minutes a run with the new comparator
-Every dc point of the new comparator needs gmin stepping, and once armed the points past the trip are slower still, so the trim bench took about five minutes a run, and its 180 runs alone would have overrun CI (the first .ci/run on a3163c1 was stopped). Only the middle code is now found in test mode, and the armed trips are swept in a window of 5 mV about the test-mode trip (the chosen code's window placed by the nominal 1.5 mV step), which takes about a minute a run. An armed trip more than 5 mV from its window's centre fails the run. Why each dc point needs gmin stepping is not pinned down; moving the clamp's switch to the o2 side, so that ocl no longer floats, did not speed it up and slowed the release at ss to 3.8 ns.
+Every dc point of the new comparator needs gmin stepping, and once armed the points past the trip are slower still, so the trim bench took about five minutes a run, and its 180 runs alone would have overrun CI (the first .ci/run on a3163c1 was stopped). Only the middle code is now found in test mode, and the armed trips are swept in a window of 5 mV about the test-mode trip (the chosen code's window placed by the nominal 1.5 mV step), which takes about a minute a run. An armed trip more than 5 mV from its window's centre fails the run. The fine steps grew from 20 uV to 0.2 mV in test mode and 0.25 mV armed, so the trips are now quantised to a quarter of a millivolt against the 4 mV row. Why each dc point needs gmin stepping is not pinned down; moving the clamp's switch to the o2 side, so that ocl no longer floats, did not speed it up and slowed the release at ss to 3.8 ns.
 
 ## Loop: vout swings after the load step (open)
 With the assist path letting go, vout no longer sticks near vin after the step, but the code does not settle at 4 mA: vout swings between about 1.12 and 1.28 V with a period near 200 ns to the end of the run, and the assist fires at some of the lows (transient bench at tt, ss and ff). The steady bench shows the same swings in the 1 mA and 4 mA windows (dc_error_mv 38 to 79 mV). Each firing adds a two-unit boost on top of the APS pulse, which looks likely to sustain the swing, but the cause is not pinned down. This stays open with the recovery, dc_accuracy and assist_quiet rows.
