@@ -2,7 +2,7 @@ kouplassist-ldo dz_offset: vout trip points of the dead-zone edges
 
 * Each edge has its own copy of the real ladder and its own vout, which falls from 60 mV above
 * the edge to 60 mV below it at 1 mV a clock (0.5 mV at the comparator's inputs), so both edges
-* are measured in one 2.4 us ramp and the range covers about three sigma of the edge spread.
+* are measured in one 2.4 us ramp, and the range is many times the edge sigma (3.1 and 4.2 mV at tt).
 * An edge whose output changes more than once counts in crossings, and an edge that is never met
 * leaves its measure empty and voids the run. The soft start is enabled from the operating point,
 * so vref_ss is settled when the ramps start. An earlier single ramp through both edges at
