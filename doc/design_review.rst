@@ -124,7 +124,7 @@ comparator, from the ``signoff run`` of ``.ci/run`` on a clean clone of commit a
      - The trim was chosen and judged in test mode.
      - high
      - Code chosen in test mode, threshold measured armed with test low.
-     - trim bench as described; mode_shift_mv printed beside it (0.13 mV or less on nominal devices at every corner, up to 3.4 mV in the tt samples).
+     - trim bench as described; own row trim_mode_shift at tt over 30 samples (0.13 mV or less on nominal devices at every corner, up to 3.4 mV in the tt samples, pending).
    * - DR-17
      - The dead-zone comparators chatter, and dz_offset recorded the chatter.
      - high
@@ -233,7 +233,8 @@ each:
        so the comparator is biased differently while firing in operation than in test mode, where the
        chatter of AR-1 cannot be seen.
      - fail, open
-     - trim mode_shift_mv (printed, own row at tt not built yet; pending ``assist-testmode``).
+     - own row trim_mode_shift at tt over 30 samples (0.5 mV); missed, up to 3.4 mV (pending
+       ``ldo:spec:trim_mode_shift``).
    * - AR-7
      - A fast fall to 1.16 V fires the APS for 5 ns at tt and pulses at ss, because the divider's fast
        ratio is not matched to its dc ratio with the larger input pair.
@@ -250,3 +251,62 @@ delay grew by up to 1.1 ns as the drops came closer; en falling while firing (AP
 resting current at tt (2.20 uA); arm rising with vout already low. Not run: the whole regulator with its
 output capacitor, extracted layout, the trimmed offset, mismatch in the transient cases, the ss-hot and
 ff-cold crossings, and noise.
+
+Review of the loop trials
+-------------------------
+
+The third loop trial of doc/failures.md (the dead-zone taps given their own capacitive dividers, the
+dead-zone preamplifier at twice the tail into half the load, p_up of two units) was given to one
+reviewer with the specification and those three blocks only. None of the trial was kept, so these
+findings stand against the trial and guide the next attempt. The reviewer ran 11 block simulations
+(ladder with both comparators, comparator alone) and a Python model of the pair; no whole-circuit
+run, no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 18 34
+
+   * - Case
+     - What the block did
+     - Result
+     - Covered by
+   * - LR-1
+     - At ngspice's default tolerances the trial comparator decided wrongly on a fixed input 1.5 mV
+       past its edge (7 to 36 of 110 clocks, tt); with reltol 1e-4 and a 0.05 ns step it was right on
+       every clock at every corner. The landed comparator, run on the same deck at default
+       tolerances, was right on 110 of 110 clocks on each side and flipped within about 1.3 mV on a
+       slow ramp.
+     - high (trial only)
+     - trial not kept; the dz_levels miss of the third trial fits this case. dz_hold and dz_levels
+       cover the landed comparator.
+   * - LR-2
+     - After the wake-up step the tap dividers' fast ratio, about 2 % below the dc ratio at ff, left
+       both taps 14 mV low (at vout) at 0.36 us and 7 mV low at 2.6 us; with vout held at 1.200 V
+       the lower comparator still read below at 1.0 us. 3.3 to 3.6 mV at tt and ss, decaying over
+       3 to 4 us.
+     - high
+     - trial not kept; a capacitive tap divider needs its ratio held to a fraction of a per cent
+       against the comparators' input capacitance, or a smaller ladder impedance instead.
+   * - LR-3
+     - The tap dividers missed their own 1.1 mV target at ff: up to 3.2 mV 50 ns after a 150 mV ramp.
+     - medium
+     - trial not kept.
+   * - LR-4
+     - p_dn alone holds vout near 1.214 V at 20 uA and ff in the reviewer's model, so a tap error of a
+       few millivolts puts the mean at the 24 mV limit.
+     - medium
+     - dc_accuracy on the steady bench at every corner (landed design: 13.0 mV at ff and 1.5 V).
+   * - LR-5
+     - Two units of p_up move vout 29 mV a clock at ff, more than the dead zone.
+     - medium
+     - recorded in doc/failures.md (loop entry); recovery stays pending.
+   * - LR-6
+     - The doubled preamplifier tail leaves its mirror 0.16 V at ss and -40 C; gain 6.5 against 8.6
+       at tt and ff.
+     - low
+     - trial not kept.
+
+Cases that passed: dc tap ratios within 0.1 % at every corner; preamplifier gain 8.6 and output common
+mode 0.61 to 0.73 V at tt and ff; hysteresis 0.45 to 0.74 mV a side; decision time 0.63 to 1.7 ns;
+clock kickback on the taps 0.03 to 0.3 mV and on vref_ss 0.07 to 0.45 mV peak to peak. Not run: the
+whole regulator, mismatch, the assist tap with its real load, and the soft start driving vout.

@@ -35,13 +35,18 @@ for about 0.4 us while the code climbs, and then stops firing. The loop does not
 vout swings between about 1.13 and 1.30 V with a period near 430 ns to the end of the run at every corner,
 and the assist fires at some of the lows. Because the settled band of the last 500 ns is 151 to 164 mV
 wide, the measurement fails every transient run, so none of its figures counts; the figures that those
-runs printed are given in brackets.
+runs printed are given in brackets. The swing comes from the loop's delay: after vout crosses back over
+an edge the code keeps stepping for nearly two clocks (the sampling, the register's half clock and about
+20 ns of lag at the dead-zone comparators' inputs), more than a proportional pair of one unit a side can
+take out of each swing. Five trials that cut the lag and enlarged the pair are recorded in
+`doc/failures.md`; the best settled into a band of 42 to 56 mV against 40 mV and broke other rows, so
+none was kept.
 
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
 | Undershoot, 20 uA to 4 mA in 2 ns (undershoot_typ) | 180 mV at tt | (160.9 mV) | | | open: void run |
 | Undershoot at every corner, extracted core (undershoot) | 180 mV | (160.9 mV) | (174.1 mV) | (139.8 mV) | open: void runs, no layout |
-| Recovery into the dead zone | 1.5 us | not settled | not settled | not settled | open |
+| Recovery into the dead zone | 1.5 us | not settled | not settled | not settled | open: loop delay (`doc/failures.md`) |
 | Overshoot after the step (own row) | 60 mV | (113 mV) | (92 mV) | (108 mV) | open: void runs |
 | Wake-up to within 2 % at 20 uA | 2 us | (1.03 us) | (1.68 us) | (1.04 us) | open: void runs |
 | Mean DC error, 20 uA to 4 mA, 1.5 and 1.95 V | 24 mV | 11.4 / 22.3 mV | 15.9 / 28.2 mV | 13.0 / 13.4 mV | open |
@@ -49,6 +54,7 @@ runs printed are given in brackets.
 | Phase margin of the drive_bias loop | 60 deg | 77.3 deg | 80.3 deg | 77.9 deg | met (signoff sim bias_loop) |
 | Quiescent current of the assist path and of the macro beyond 20 uA | 3 uA and 80 uA at tt | 2.19 uA and 55.2 uA (46.1 analog, 9.1 controller) | | | met (signoff sim iq on the tree of c325af1) |
 | Assist threshold after trim, 30 samples, -40 and 85 C | 4 mV | 3.4 mV or less in 48 runs | (4.4 mV nominal, -40 C) | (7.5 mV nominal, 85 C) | open: the partial run stopped after 48 tt runs; nominal ss and ff from signoff sim trim |
+| Armed trip against the test-mode trip at the middle code, 30 samples at tt (own row) | 0.5 mV | up to 3.4 mV | | | open: design review AR-6 (6 samples at 85 C, `signoff sim signoff/ldo.toml trim --corner tt --samples 6 --at temp=85`) |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met (Icarus) |
 | Dead-zone edges, 30 samples at tt, one transition each (own row) | 1 | 1 in every sample; sigma 3.1 mV upper, 4.2 mV lower | | | met (stretch rows print the sigma) |
 | Every own block row (unit current in mismatch, vgl rise while climbing, APS kick, bias headroom, dead-zone toggles, decision time, edge error) | | met | met | met | signoff sim on 673e642 |

@@ -164,8 +164,21 @@ The fine sweep spanned 2.5 mV above the interpolated coarse crossing but only 0.
 Every dc point of the new comparator needs gmin stepping, and once armed the points past the trip are slower still, so the trim bench took about five minutes a run, and its 180 runs alone would have overrun CI (the first .ci/run on a3163c1 was stopped). Only the middle code is now found in test mode, and the armed trips are swept in a window of 5 mV about the test-mode trip (the chosen code's window placed by the nominal 1.5 mV step), which takes about a minute a run. An armed trip more than 5 mV from its window's centre fails the run. The fine steps grew from 20 uV to 0.2 mV in test mode and 0.25 mV armed, so the trips are now quantised to a quarter of a millivolt against the 4 mV row. Why each dc point needs gmin stepping is not pinned down; moving the clamp's switch to the o2 side, so that ocl no longer floats, did not speed it up and slowed the release at ss to 3.8 ns.
 
 ## Loop: vout swings after the load step (open)
-With the assist path letting go, vout no longer sticks near vin after the step, but the code does not settle at 4 mA: vout swings between about 1.12 and 1.28 V with a period near 200 ns to the end of the run, and the assist fires at some of the lows (transient bench at tt, ss and ff). The steady bench shows the same swings in the 1 mA and 4 mA windows (dc_error_mv 38 to 79 mV). Each firing adds a two-unit boost on top of the APS pulse, which looks likely to sustain the swing, but the cause is not pinned down. This stays open with the recovery, dc_accuracy and assist_quiet rows.
+With the assist path letting go, vout no longer sticks near vin after the step, but the code does not settle at 4 mA. In the transient bench at tt on b7fff78 (`signoff sim signoff/ldo.toml transient --corner tt`, with the code and the taps saved beside it) the code swung between 37 and 45 about the 40 or 41 units that 4 mA needs, vout between 1.12 and 1.31 V with a period near 430 ns, and the assist fired at most lows. The steady bench shows the same swings in the 1 mA and 4 mA windows.
 
+The cause is the loop's delay against its proportional pair. After vout crosses back over an edge, the code keeps stepping until the register sees the crossing: up to a clock of sampling (half on average), the half clock from the comparators' falling-edge decision to the register's rising edge, and the time that the comparators' inputs lag vout. That lag was about 20 ns. The dead-zone taps are fed from the compensated node t16 through 44 kohm into the preamplifiers' input pairs, which lagged vout by 8 to 11 ns on a 1.5 mV/ns ramp at tt, ss and ff (a ladder with both dead-zone comparators on a forced ramp), and the preamplifier's resistor loads add 8 to 13 ns. The loop's delay is then close to two clocks. Each swing outside the dead zone gains about twice that delay in units, while the pair takes out only its own size at each edge crossing (p_up when vout comes back up through the lower edge, p_dn at the upper edge), so a pair of one unit a side cannot damp the swing. It grows until the assist's firings cap it.
+
+Five changes were tried on working copies and none was kept, because none settled the loop at every corner and each broke another row.
+
+| Trial | Result |
+|---|---|
+| Each dead-zone tap given its own capacitive divider (2.0 pF from vout, 1.8 pF to vss) | On the forced 150 mV ramp the taps stayed within 1.1 mV (at vout) of their dc ratio at tt, ss and ff at the instants read, against 9 to 17 mV before. The whole circuit still swung at tt by more than 100 mV with firings. A design review of this trial read up to 3.2 mV at ff 50 ns after the ramp, and found that the divider's fast ratio, off by up to 2 % with the comparators' input capacitance, leaves a tap error of 7 to 10 mV at ff for microseconds after the wake-up step. |
+| The same, with p_up two units | At tt vout settled into the dead zone 0.45 us after the step, then drifted out of its top and swung again, growing with firings. |
+| The same, with the preamplifier at twice the tail into half the load | The loop settled into a code cycle of one unit either side, 42.3 mV wide at tt (band limit 40 mV) with an overshoot of 39.5 mV, and 50.3 mV wide at ss; at ff it grew into swings of 153 mV with firings. dz_current rose to 18.9 uA against its 15 uA row, and dz_levels read one wrong output at tt. |
+| The same, with half the load but the tail unchanged | 42.2 mV at tt; dz_levels read one wrong output at tt. With p_dn raised to one and a half units as well: 55.9 mV at ss and 49.3 mV at ff, where the steady bench met dc_accuracy (13.4 mV) with no firing. |
+| No tap dividers, the ladder four times wider (4.3 uA, taps re-centred), p_up two units and p_dn one and a half | Tap lag about halved. The whole circuit swung by 121, 98 and 170 mV at tt, ss and ff with firings. |
+
+The first two trials ran the transient deck with the code and the taps saved beside it, the others `signoff sim signoff/ldo.toml transient` (with dz_hold or steady where named) at each corner, all on working copies with those edits. The lag can be cut further only at a cost in current (the preamplifier) or with capacitors whose ratio must hold to a fraction of a per cent (the taps). Even with no lag at all, the sampling and the register's half clock leave a delay of more than a clock, so the pair must be larger than one unit on both sides, and two units move vout by 29 mV a clock at ff, more than the 20 mV dead zone. A register clocked a few nanoseconds after the comparators decide, instead of half a clock later, would remove a third of the delay. That changes the controller's clocking and has not been tried. This stays open with the recovery, dc_accuracy and assist_quiet rows.
 
 ## iq bench: the replay window read as outside the run
 The controller's replay ran from 2.1 to 3.0 us of the whole-circuit run, and its window ended at 3e-6 - 2.1e-6, which in floating point lies just beyond the 0.9 us at which the replay stopped, so every iq run failed with "window lies outside the run" (seen in the first `signoff sim` of this round, before any circuit change). The replay now runs 10 ns past the window.
