@@ -5,7 +5,7 @@ DATA ?= bench/sweep.csv
 CORNERS := tt ss ff
 JOBS ?= 2
 
-.PHONY: all deps typ corners trim sweep test logic signoff synth clean
+.PHONY: all deps typ corners crossings trim sweep test logic signoff synth clean
 
 all: cosim synth
 
@@ -33,6 +33,19 @@ corners: cosim
 	  $(SIGNOFF) sim $(CONFIG) transient steady unit_current aps_current assist_delay bias_loop --corner $$corner || exit 1; \
 	done
 	$(SIGNOFF) sim $(CONFIG) dz_offset --corner tt --samples 30
+
+# each block's short benches at the crossings of the specification's ranges, outside CI;
+# every crossing runs, and the target fails at the end if a row missed anywhere (doc/corners.md)
+CROSSINGS := ss_hot ff_cold ff_low_supply ss_low_rc ff_high_rc
+CROSSING_BENCHES := unit_current aps_current assist_delay assist_release dz_delay dz_hold array_climb
+
+crossings:
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --out build/crossings/$$corner \
+	    || { echo "crossings: a row missed or failed at $$corner"; status=1; }; \
+	done; \
+	exit $$status
 
 trim:
 	$(PYTHON) -m trim $(DATA)

@@ -115,6 +115,7 @@ OPEN means that everything that failed is listed in `signoff/pending`.
 | `make typ` | Builds the co-simulation library, then runs the whole regulator at 27 C and 1.8 V: wake-up, the 20 uA to 4 mA step in 2 ns and steady limit cycling at 20 uA, 1 mA and 4 mA. Prints wake_us, undershoot_mv, recovery_us, dc_error_mv and assist_fires. |
 | `make test` | The project's own tests: the trim procedure, the waveform measurements and the gate-netlist writer (pytest). |
 | `make corners` | The whole-circuit and block benches at tt, ss and ff, and the dead-zone offset over 30 mismatch samples. |
+| `make crossings` | Each block's short benches at the five crossings of `bench/crossings.toml` (outside CI); results in `doc/corners.md`. |
 | `make trim DATA=bench/sweep.csv` | Runs the production trim procedure on a recorded sweep and prints the chosen code. |
 | `make sweep` | Records `bench/sweep.csv` from the trim bench's tester sequence at tt (the committed file was made by it). |
 | `make logic` | The controller's self-checking testbench in Icarus. |
