@@ -15,7 +15,10 @@ cosim: $(COSIM_LIB)
 # The stock verilator_shim.cpp reads output bits with (1 << i), which is wrong
 # above bit 31 and does not compile for ports wider than 64 bits, and dout is
 # 65 bits wide. A copy with a word-safe bit read is placed ahead of the stock
-# one in the sourcepath that vlnggen searches.
+# one in the sourcepath that vlnggen searches. The path is relative (vlnggen
+# runs in $(COSIM_DIR)): ngspice lowers the case of an absolute path read from
+# .spiceinit, so a checkout whose path holds capitals fell back to the stock
+# shim (doc/failures.md).
 define COSIM_BIT
 template <typename T> static inline unsigned cosim_bit(const T &value, int bit) { return (unsigned)((value >> bit) & 1u); }
 template <std::size_t N> static inline unsigned cosim_bit(const VlWide<N> &value, int bit) { return (value[bit / VL_EDATASIZE] >> (bit % VL_EDATASIZE)) & 1u; }
@@ -36,11 +39,12 @@ $(COSIM_LIB): $(COSIM_RTL) mk/cosim.mk
 	! grep -q '(1 << i)' $(COSIM_SHIM)/verilator_shim.cpp.body
 	awk '{ print } /^#include "Vlng.h"/ { print ENVIRON["COSIM_BIT"] }' \
 	    $(COSIM_SHIM)/verilator_shim.cpp.body > $(COSIM_SHIM)/verilator_shim.cpp
-	echo 'set sourcepath = ( $(CURDIR)/$(COSIM_DIR)/shim $$sourcepath )' > $(COSIM_DIR)/.spiceinit
+	echo 'set sourcepath = ( ./shim $$sourcepath )' > $(COSIM_DIR)/.spiceinit
 
 	cd $(COSIM_DIR) && $(COSIM_ENV) ngspice vlnggen -- \
 	  --top-module ldo_ctrl_cosim -Wno-fatal --build-jobs 2 \
 	  $(addprefix $(CURDIR)/,$(COSIM_RTL)) > vlnggen.log 2>&1 \
 	  || { tail -n 40 vlnggen.log; exit 1; }
 	test -s $@ || { tail -n 40 $(COSIM_DIR)/vlnggen.log; exit 1; }
-	grep -q '$(CURDIR)/$(COSIM_SHIM)/verilator_shim.cpp' $(COSIM_DIR)/vlnggen.log
+	grep -q ' \.\./shim/src/verilator_shim\.cpp' $(COSIM_DIR)/vlnggen.log
+	! grep -q '$(NGSPICE_SRC)/verilator_shim\.cpp' $(COSIM_DIR)/vlnggen.log

@@ -182,3 +182,6 @@ The first two trials ran the transient deck with the code and the taps saved bes
 
 ## iq bench: the replay window read as outside the run
 The controller's replay ran from 2.1 to 3.0 us of the whole-circuit run, and its window ended at 3e-6 - 2.1e-6, which in floating point lies just beyond the 0.9 us at which the replay stopped, so every iq run failed with "window lies outside the run" (seen in the first `signoff sim` of this round, before any circuit change). The replay now runs 10 ns past the window.
+
+## Co-simulation build: the patched shim lost in a path with capitals
+A clean-clone CI run in /tmp/ci.0Bny stopped at `make cosim`: Verilator failed on the stock verilator_shim.cpp (the VL_DATA macro error that the patched copy exists to avoid). The makefile wrote the patched shim's absolute path into build/cosim/.spiceinit, and ngspice lowers the case of the words it reads there, so vlnggen looked in /tmp/ci.0bny/..., found nothing, and fell back to the stock shim. Clones in paths with capitals (/tmp/ci.0Bxx, /tmp/ci.AB) failed and lowercase ones passed, so whether CI passed depended on the name that mktemp drew. Quoting the path did not help (tried in /tmp/ci.AB). The sourcepath is now the relative `./shim` (vlnggen runs in build/cosim and passes headers as `-I../` relative paths), and the build checks that the compile line names the patched shim and not the stock one. `make cosim` then built in /tmp/ci.AB.
