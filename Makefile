@@ -5,7 +5,7 @@ DATA ?= bench/sweep.csv
 CORNERS := tt ss ff
 JOBS ?= 2
 
-.PHONY: all deps typ corners crossings trim sweep test logic signoff synth clean
+.PHONY: all deps typ corners crossings trim sweep test logic flow signoff synth clean
 
 all: cosim synth
 
@@ -65,6 +65,10 @@ logic:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/tb.vvp tests/logic/tb_ldo_ctrl.sv $(CTRL_RTL)
 	vvp -n build/logic/tb.vvp
+
+# controller through the stock OpenROAD flow for sky130hd, in build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # synthesised controller as kit cells, for the iq bench
 synth: build/synth/ldo_ctrl.sp

@@ -207,8 +207,11 @@ each:
        instead of staying on (ss: 70 turn-ons in 200 ns at 1.13 V), because the pull-up on ob and the
        o2 clamp, both switched by the APS gate, outweigh the pair at small overdrive.
      - fail, open
-     - aps_current holds at 1.10 V at every corner (50 mV below); a bench with vout held 20 mV below
-       the threshold is not built yet (pending ``assist-chatter``).
+     - aps_current holds at 1.10 V at every corner (50 mV below). assist_hold, vout held 300 ns at
+       1.130 V and then at 1.110 V (own rows assist_hold and assist_hold_40mv, no rise of the APS gate
+       through half of vin while held): 114, 62 and 1 rises at 1.130 V and 1, 52 and 1 at 1.110 V at
+       tt, ss and ff; each single rise is a drop-out of 1 ns or less just after the first turn-on
+       (missed, pending ``ldo:spec:assist_hold`` and ``ldo:spec:assist_hold_40mv``).
    * - AR-2
      - Delay on the 20 mV/ns ramp 4.1, 4.7 and 2.7 ns at tt, ss and ff against 2 ns.
      - fail, open
@@ -222,12 +225,18 @@ each:
      - With vtg forced to vina, ib_ast is dragged up through MRC and the static tail dies with it, so
        the comparator never fires (tt, ss); at ff ob floats and the APS pulses with vout at 1.19 V.
      - fail, open
-     - not covered yet (pending ``assist-failsafe``).
+     - assist_failsafe, vtg pulled to vina through 10 kohm (own row assist_failsafe_starved, APS on
+       with vout above the threshold, 0 ns): 0 ns at tt, ss and ff (met), so the pulses at 1.19 V
+       did not appear. The starved comparator turns the APS on at 1.10 V at ff only (starved_fires
+       0, 0 and 1 at tt, ss and ff, printed without a row).
    * - AR-5
      - With vtg forced to vss the tail carries about 200 uA, the pair cannot steer it, and cmp stays
        high up to vout 1.30 V.
      - fail, open
-     - not covered yet (pending ``assist-failsafe``).
+     - assist_failsafe, vtg pulled to vss through 10 kohm (own rows assist_failsafe_fires, APS on at
+       1.10 V, and assist_failsafe_release, APS on with vout above the threshold, 0 ns): fires at
+       every corner; on for all 138.9 ns of the window at tt and ff and 0 ns at ss (missed at tt and
+       ff, pending ``ldo:spec:assist_failsafe_release``).
    * - AR-6
      - The boost tail, the ob pull-up and the o2 clamp follow the APS gate, which en, arm and test gate,
        so the comparator is biased differently while firing in operation than in test mode, where the
@@ -239,11 +248,16 @@ each:
      - A fast fall to 1.16 V fires the APS for 5 ns at tt and pulses at ss, because the divider's fast
        ratio is not matched to its dc ratio with the larger input pair.
      - fail, open
-     - not covered yet (pending ``assist-divider``).
+     - assist_divider (own row, APS gate below half of vin after the fall, 0 ns): 0, 0 and 180 ns at
+       tt, ss and ff, 295 firings at ff, where tap_ast dips 4.9 mV below its settled level (missed at
+       ff, pending ``ldo:spec:assist_divider``). No firing at tt or ss.
    * - AR-8
      - With en low, cmp and flag sit high.
      - minor, open
      - disabled bench (flag is not yet one of its figures).
+
+The assist_hold, assist_failsafe and assist_divider figures are from ``signoff sim`` at tt, ss and ff
+on the tree of commit f9242fe with those benches added.
 
 Cases that passed: the release at every corner (2.26, 2.48 and 2.39 ns, and 2.94 ns at ff with 1.5 V);
 no refiring with vout at 1.30 V; repeated drops from 50 ns to 1 us apart released cleanly, though the

@@ -58,7 +58,7 @@ none was kept.
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met (Icarus) |
 | Dead-zone edges, 30 samples at tt, one transition each (own row) | 1 | 1 in every sample; sigma 3.1 mV upper, 4.2 mV lower | | | met (stretch rows print the sigma) |
 | Every own block row (unit current in mismatch, vgl rise while climbing, APS kick, bias headroom, dead-zone toggles, decision time, edge error) | | met | met | met | signoff sim on 673e642 |
-| Flow slack and violations | 0 | | | | not built |
+| Controller flow: worst setup and hold slack at the slow and fast Liberty corners with a 5 % derate, and routing, antenna and DRC violations | 0 ns, 0 ns, 0 | 0.41 ns, 0.11 ns, 0 | | | met (`signoff sim signoff/ldo.toml flow --corner tt`) |
 | Model undershoot within 15 % of the transistors | 15 % | | | | not built |
 
 The mean DC error and the firings list 1.5 V and 1.95 V.
@@ -119,6 +119,7 @@ OPEN means that everything that failed is listed in `signoff/pending`.
 | `make trim DATA=bench/sweep.csv` | Runs the production trim procedure on a recorded sweep and prints the chosen code. |
 | `make sweep` | Records `bench/sweep.csv` from the trim bench's tester sequence at tt (the committed file was made by it). |
 | `make logic` | The controller's self-checking testbench in Icarus. |
+| `make flow` | The controller through the stock OpenROAD flow for sky130hd in `build/flow`, about 2 minutes on 2 cores. Prints setup_slack_ns, hold_slack_ns and violations. |
 | `make signoff` | `signoff run signoff/ldo.toml`, as CI runs it. |
 
 `.ci/run` installs the Python packages, builds the co-simulation library and the synthesised controller
@@ -126,7 +127,8 @@ from source, runs `signoff run` on every configuration in `signoff/`, prints `si
 `make test`.
 
 The machine must provide ngspice 45 with libngspice and `vlnggen`, Verilator 5, Icarus Verilog 12 or later,
-Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`. Python 3 needs numpy and pytest
+Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with
+OpenROAD and KLayout, and `signoff`. Python 3 needs numpy and pytest
 (`requirements.txt`). The specification names scipy for scripts; nothing here needs it yet, so it is not
 installed.
 
@@ -180,6 +182,33 @@ That code's threshold lies within one 1.5 mV step below 1.150 V. A skipped code,
 file, a flag that rises again, or a sweep with no crossing is refused with a message naming the fault.
 The trim bench chooses the code this way at 27 C and 1.8 V on each process corner and mismatch sample, and
 then measures the threshold at the sample's own temperature and supply.
+
+## Controller flow
+
+`make flow` takes `rtl/ldo_ctrl.sv` with `SKY130_CELLS` defined, so that both clock gates are
+sky130_fd_sc_hd__dlclkp_1 and the flag catch is a sky130_fd_sc_hd__dfbbp_1, through the stock
+OpenROAD-flow-scripts flow for sky130hd (`flow/config.mk`, `flow/ldo_ctrl.sdc`). The flow repairs
+timing at two corners, slow (ss_n40C_1v44, below the 1.5 V rail) and fast (ff_n40C_1v95), with a
+hold margin of 0.1 ns and OR_SEED fixed. `flow/final.tcl` then times the routed layout with its
+extracted parasitics at both corners, and `flow/run_flow.py` prints the worst slack over both and
+the sum of three violation counts: the detailed router's last DRC count, the nets that
+check_antennas finds, and the items of the platform's KLayout DRC deck on the final GDS. That
+deck checks the back end and the grid only.
+
+The clock is 50 MHz with 0.1 ns of uncertainty and a 5 % early and late derate on every cell and
+net. The gate pins of both clock gates keep the cell's setup and hold checks, and the flops
+released by the enable synchroniser keep their recovery and removal checks.
+
+| Port | Timing | Reason |
+|---|---|---|
+| above, below | 0.5 to 4 ns after the falling edge at the clk pin | the dead-zone comparators latch on the falling edge and decide within 3 ns at ss |
+| on[63:0], arm | within 6 ns of the rising edge at the clk pin | the units must have turned before the next falling-edge sample |
+| en | bounded to 20 ns, no hold check | asynchronous clear, released through the run_gate latch and the two enable_sync flops |
+| flag | bounded to 20 ns, no hold check | sets the catch through SET_B at any time, with flag_stage and flag_synced as its synchroniser |
+| test | bounded to 20 ns, no hold check | set by the tester and held for many clocks |
+
+At the slow corner the code reaches its ports about 5.5 ns after the clock edge, most of it in the
+two clock gates and the tree behind them. The co-simulation's output bridges assume about 0.6 ns.
 
 ## Layout
 

@@ -168,7 +168,7 @@ With the assist path letting go, vout no longer sticks near vin after the step, 
 
 The cause is the loop's delay against its proportional pair. After vout crosses back over an edge, the code keeps stepping until the register sees the crossing: up to a clock of sampling (half on average), the half clock from the comparators' falling-edge decision to the register's rising edge, and the time that the comparators' inputs lag vout. That lag was about 20 ns. The dead-zone taps are fed from the compensated node t16 through 44 kohm into the preamplifiers' input pairs, which lagged vout by 8 to 11 ns on a 1.5 mV/ns ramp at tt, ss and ff (a ladder with both dead-zone comparators on a forced ramp), and the preamplifier's resistor loads add 8 to 13 ns. The loop's delay is then close to two clocks. Each swing outside the dead zone gains about twice that delay in units, while the pair takes out only its own size at each edge crossing (p_up when vout comes back up through the lower edge, p_dn at the upper edge), so a pair of one unit a side cannot damp the swing. It grows until the assist's firings cap it.
 
-Five changes were tried on working copies and none was kept, because none settled the loop at every corner and each broke another row.
+Eight changes were tried on working copies and none was kept, because none settled the loop within a 40 mV band at every corner and each broke another row.
 
 | Trial | Result |
 |---|---|
@@ -177,8 +177,13 @@ Five changes were tried on working copies and none was kept, because none settle
 | The same, with the preamplifier at twice the tail into half the load | The loop settled into a code cycle of one unit either side, 42.3 mV wide at tt (band limit 40 mV) with an overshoot of 39.5 mV, and 50.3 mV wide at ss; at ff it grew into swings of 153 mV with firings. dz_current rose to 18.9 uA against its 15 uA row, and dz_levels read one wrong output at tt. |
 | The same, with half the load but the tail unchanged | 42.2 mV at tt; dz_levels read one wrong output at tt. With p_dn raised to one and a half units as well: 55.9 mV at ss and 49.3 mV at ff, where the steady bench met dc_accuracy (13.4 mV) with no firing. |
 | No tap dividers, the ladder four times wider (4.3 uA, taps re-centred), p_up two units and p_dn one and a half | Tap lag about halved. The whole circuit swung by 121, 98 and 170 mV at tt, ss and ff with firings. |
+| A lead on the dead-zone taps: 0.6 pF, then 1.2 pF, from vout to each of tap_hi and tap_lo, so that the comparators see vout a little ahead of time | Worse at tt. The band was 125.5 and 119.4 mV with means of 1.162 and 1.133 V, the undershoot reached 0.952 and 0.879 V against 1.045 V without the lead, and wake-up missed its band. A unit switched on or off changes vout's slope by about 0.5 mV/ns, which the lead turns into a step of several millivolts at the taps, and a discrete-time model of the loop gave bands of 46 to 75 mV with the lead that a 44 kohm tap can have. Not traced further. |
+| The register clocked about 3.3, 5.6 and 2.6 ns (tt, ss, ff) after the comparators' falling-edge decision instead of on the next rising edge, from clk through an inverter, a 30 um res_high_po into a 0.13 pF MIM capacitor and two inverters (14 uA at tt) | The swing did not change: a band of 155.1 mV at tt (mean 1.194 V) and 162.0 mV at ss with firings. The ff run did not finish within its time-out with four runs at once. |
+| The fourth trial (per-tap dividers, p_up two units, the preamplifier's loads halved at the same tail) with the register clocked as in the row above | The first trial to settle into a steady code cycle at every corner, with no firing after 2.9 us: transient bands of 48.9, 56.3 and 68.9 mV at tt, ss and ff, means of 1.198, 1.200 and 1.198 V. At tt the cycle was two clocks above the dead zone and two below in a period of seven clocks. The steady bench met dc_accuracy (11.0, 10.7 and 10.0 mV at worst) and assist_quiet (no firing in its windows) at every corner and both supplies, with bands of 31 to 72 mV at 1 mA and 4 mA. But the dead-zone comparators chattered (dz_toggles 48 at ff, vout at 1.197 V) and read wrong levels (dz_levels 1 at tt and 2 at ff) at half the gain, their edges' sigma rose to 6.6 and 7.4 mV at tt (30 samples, against 3.1 and 4.2 mV), and the controller's flow missed setup by 0.06 ns at ss_n40C_1v44 with the comparators' decisions arriving 2.6 ns before the register's edge. |
 
-The first two trials ran the transient deck with the code and the taps saved beside it, the others `signoff sim signoff/ldo.toml transient` (with dz_hold or steady where named) at each corner, all on working copies with those edits. The lag can be cut further only at a cost in current (the preamplifier) or with capacitors whose ratio must hold to a fraction of a per cent (the taps). Even with no lag at all, the sampling and the register's half clock leave a delay of more than a clock, so the pair must be larger than one unit on both sides, and two units move vout by 29 mV a clock at ff, more than the 20 mV dead zone. A register clocked a few nanoseconds after the comparators decide, instead of half a clock later, would remove a third of the delay. That changes the controller's clocking and has not been tried. This stays open with the recovery, dc_accuracy and assist_quiet rows.
+The first two trials ran the transient deck with the code and the taps saved beside it, the next three `signoff sim signoff/ldo.toml transient` (with dz_hold or steady where named) at each corner, all on working copies with those edits. The lead trial ran `signoff sim signoff/ldo.toml transient --corner tt`, and the two register-clock trials `signoff sim signoff/ldo.toml transient` at each corner, on working copies of f9242fe. For the last, steady, dz_hold and dz_delay ran at each corner and dz_offset at tt, and the controller's flow (`make flow`) ran with above and below arriving 2.6 ns before the register's edge.
+
+What remains in the last trial was measured with a scratch deck (not part of the project) that drives vout of the ladder with a 1 mV/ns triangle between 1.167 and 1.233 V into both dead-zone comparators and the soft start, at ff. The taps stayed within 1.7 mV (at vout) of their dc ratio, but the decisions came 6 to 17 mV late when a tap fell through its edge and up to 4 mV late when it rose. The preamplifier's differential output followed its input with a time constant of about 7 ns even at twice the tail into half the load, because the drains of its large input pair and the bodies of its load resistors load that node. A unit moves vout by up to 0.65 mV/ns at ff (115 uA into 178 pF). Beyond each edge vout goes on for that lag, the sampling (up to a clock) and the 3 ns to the register, so each edge is overshot by 6.5 to 20 mV and the band spans 33 to 60 mV, depending on where the crossing falls in the clock. The plan's own discrete-time model, with no lag at all, kept vout between 1.178 and 1.230 V, a band of 52 mV. A band of 40 mV at every corner therefore needs a preamplifier several times faster within the dz_current budget without losing its gain, or a different loop. The last trial is the best so far, and is kept as a record only, because it breaks the dead-zone comparators' own rows and the controller's timing. This stays open with the recovery, dc_accuracy and assist_quiet rows.
 
 ## iq bench: the replay window read as outside the run
 The controller's replay ran from 2.1 to 3.0 us of the whole-circuit run, and its window ended at 3e-6 - 2.1e-6, which in floating point lies just beyond the 0.9 us at which the replay stopped, so every iq run failed with "window lies outside the run" (seen in the first `signoff sim` of this round, before any circuit change). The replay now runs 10 ns past the window.
