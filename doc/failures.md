@@ -183,7 +183,7 @@ Eight changes were tried on working copies and none was kept, because none settl
 
 The first two trials ran the transient deck with the code and the taps saved beside it, the next three `signoff sim signoff/ldo.toml transient` (with dz_hold or steady where named) at each corner, all on working copies with those edits. The lead trial ran `signoff sim signoff/ldo.toml transient --corner tt`, and the two register-clock trials `signoff sim signoff/ldo.toml transient` at each corner, on working copies of f9242fe. For the last, steady, dz_hold and dz_delay ran at each corner and dz_offset at tt, and the controller's flow (`make flow`) ran with above and below arriving 2.6 ns before the register's edge.
 
-What remains in the last trial was measured with a scratch deck (not part of the project) that drives vout of the ladder with a 1 mV/ns triangle between 1.167 and 1.233 V into both dead-zone comparators and the soft start, at ff. The taps stayed within 1.7 mV (at vout) of their dc ratio, but the decisions came 6 to 17 mV late when a tap fell through its edge and up to 4 mV late when it rose. The preamplifier's differential output followed its input with a time constant of about 7 ns even at twice the tail into half the load, because the drains of its large input pair and the bodies of its load resistors load that node. A unit moves vout by up to 0.65 mV/ns at ff (115 uA into 178 pF). Beyond each edge vout goes on for that lag, the sampling (up to a clock) and the 3 ns to the register, so each edge is overshot by 6.5 to 20 mV and the band spans 33 to 60 mV, depending on where the crossing falls in the clock. The plan's own discrete-time model, with no lag at all, kept vout between 1.178 and 1.230 V, a band of 52 mV. A band of 40 mV at every corner therefore needs a preamplifier several times faster within the dz_current budget without losing its gain, or a different loop. The last trial is the best so far, and is kept as a record only, because it breaks the dead-zone comparators' own rows and the controller's timing. This stays open with the recovery, dc_accuracy and assist_quiet rows.
+What remains in the last trial was measured with a scratch deck (not part of the project) that drives vout of the ladder with a 1 mV/ns triangle between 1.167 and 1.233 V into both dead-zone comparators and the soft start, at ff. The taps stayed within 1.7 mV (at vout) of their dc ratio, but the decisions came 6 to 17 mV late when a tap fell through its edge and up to 4 mV late when it rose. The preamplifier's differential output followed its input with a time constant of about 7 ns even at twice the tail into half the load, because the drains of its large input pair and the bodies of its load resistors load that node. A unit moves vout by up to 0.65 mV/ns at ff (115 uA into 178 pF). Beyond each edge vout goes on for that lag, the sampling (up to a clock) and the 3 ns to the register, so each edge is overshot by 6.5 to 20 mV and the band spans 33 to 60 mV, depending on where the crossing falls in the clock. The plan's own discrete-time model, with no lag at all, kept vout between 1.178 and 1.230 V, a band of 52 mV. A band of 40 mV at every corner therefore needs a preamplifier several times faster within the dz_current budget without losing its gain, or a different loop. The resistor loads are what make it slow: the kit's res_high_po model puts half of each resistor's area and sidewall capacitance on each end, about 33 fF on the output node for the 470 um load and 16 fF for the 235 um one, beside some 26 fF of the input pair's drains, so the time constant grows with the square of the load while the gain grows with the load. A load without a resistor (a diode-connected NMOS with a cross-coupled pair beside it, say) sets the time constant by the gain alone, about 3 ns at a gain of 4 and 6 ns at 8 from the pair's transconductance of about 38 uS at the same tail into the 30 fF or so that the pair's drains and the latch's inputs leave, and a narrower, longer pair of the same area would lower that further. These figures are estimates, not runs. That is a change of the comparator's topology, with its own review, and it has not been tried. The last trial is the best so far, and is kept as a record only, because it breaks the dead-zone comparators' own rows and the controller's timing. This stays open with the recovery, dc_accuracy and assist_quiet rows.
 
 ## iq bench: the replay window read as outside the run
 The controller's replay ran from 2.1 to 3.0 us of the whole-circuit run, and its window ended at 3e-6 - 2.1e-6, which in floating point lies just beyond the 0.9 us at which the replay stopped, so every iq run failed with "window lies outside the run" (seen in the first `signoff sim` of this round, before any circuit change). The replay now runs 10 ns past the window.
