@@ -5,7 +5,7 @@ DATA ?= bench/sweep.csv
 CORNERS := tt ss ff
 JOBS ?= 2
 
-.PHONY: all deps typ corners crossings trim sweep test logic flow signoff synth clean
+.PHONY: all deps typ corners crossings trim sweep test logic flow signoff synth core clean
 
 all: cosim synth
 
@@ -78,6 +78,30 @@ build/synth/ldo_ctrl.sp: flow/synth.ys rtl/ldo_icg.sv rtl/ldo_flag_catch.sv rtl/
 	$(PYTHON) bench/gates_spice.py build/synth/ldo_ctrl.json \
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
 	  --top ldo_ctrl --name ldo_ctrl_gates --out $@
+
+# drawn assist core in Magic, and its schematics without the wire-load estimates (cw_*)
+# that the extraction replaces
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CELLS := assist_comp assist_driver ladder assist_core
+
+core: build/layout/assist_core.gds $(CORE_CELLS:%=build/layout/%.spice)
+
+# Each GDS comes from a fresh Magic, because a second gds write in one session dropped the
+# resistors' implant (86/20) from cells that an earlier write had already output.
+
+build/layout/assist_core.gds: layout/assist_core.tcl
+	mkdir -p build/layout build/magic_home
+	HOME=$(abspath build/magic_home) magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	for cell in $(CORE_CELLS); do \
+	  echo "load $$cell; gds write $$cell.gds; quit -noprompt" | (cd build/layout && \
+	    HOME=$(abspath build/magic_home) magic -dnull -noconsole -rcfile $(MAGIC_RC)) >> build/layout/magic.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { echo "core: no GDS for $$cell"; exit 1; }; \
+	done
+
+build/layout/%.spice: ip/%.spice
+	mkdir -p build/layout
+	grep -v '^cw_' $< > $@
 
 signoff: cosim synth
 	$(SIGNOFF) run $(CONFIG)

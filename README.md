@@ -121,14 +121,15 @@ OPEN means that everything that failed is listed in `signoff/pending`.
 | `make logic` | The controller's self-checking testbench in Icarus. |
 | `make flow` | The controller through the stock OpenROAD flow for sky130hd in `build/flow`, about 2 minutes on 2 cores. Prints setup_slack_ns, hold_slack_ns and violations. |
 | `make signoff` | `signoff run signoff/ldo.toml`, as CI runs it. |
+| `make core` | Draws the assist core in Magic (`build/layout/`), with its schematics without wire loads. |
 
-`.ci/run` installs the Python packages, builds the co-simulation library and the synthesised controller
-from source, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with
+`.ci/run` installs the Python packages, builds the co-simulation library, the synthesised controller and
+the drawn assist core from source, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with
 `make test`.
 
 The machine must provide ngspice 45 with libngspice and `vlnggen`, Verilator 5, Icarus Verilog 12 or later,
-Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with
-OpenROAD and KLayout, and `signoff`. Python 3 needs numpy and pytest
+Yosys with read_slang, Magic 8.3, the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`
+with OpenROAD and KLayout, and `signoff`. Python 3 needs numpy and pytest
 (`requirements.txt`). The specification names scipy for scripts; nothing here needs it yet, so it is not
 installed.
 
@@ -212,8 +213,46 @@ two clock gates and the tree behind them. The co-simulation's output bridges ass
 
 ## Layout
 
-The assist core is not drawn yet. Every figure above comes from schematics with junction areas and
-estimated wire loads.
+The assist core (assist_comp, assist_driver and ladder) is drawn by `layout/assist_core.tcl` in Magic from
+the kit's device generators. `make core` writes `build/layout/CELL.mag` and `CELL.gds` for the three blocks
+and the core, and copies of their schematics without the wire-load estimates (`cw_*`), which the
+extraction replaces. `signoff run signoff/assist_core.toml` checks each block and the core with Magic's
+and KLayout's DRC and with netgen, extracts capacitance only, and runs the core alone in
+`bench/core_fire.sp`. The whole-circuit benches in `signoff/ldo.toml` still simulate the schematics.
+
+![assist core](doc/assist_core.png)
+
+The picture is drawn by `python3 doc/plot_layout.py build/layout/assist_core.gds doc/assist_core.png`.
+
+Each block is a row of n-channel devices under a routing channel and a row of p-channel devices over it.
+Every device has its own guard ring, which carries its body. Drains, sources, gates and bodies leave on
+met2 stubs to met3 tracks, one for each net in the part of the channel that faces the row, and a met4
+column joins a net's two tracks. The MIM capacitors stand over the p-channel row and drop to their tracks
+on met4. In the core the blocks stand side by side (driver, comparator, ladder), and each port is carried
+on met4 from its track to a met3 bus below the blocks, where the core's ports are labelled.
+
+| Cell | Area (um2) |
+|---|---|
+| assist_comp | 4116 |
+| assist_driver | 16899 |
+| ladder | 81921 |
+| assist_core | 176200 |
+
+The input pair of the comparator is drawn as two halves a side in the order A B B A between two
+dummies, and the mirror load the same way. The string is one row of its 45 res_high_po segments with a
+dummy at each end, spaced 0.9 um apart. Resistor lengths are drawn on the 5 nm grid. The twelve 100 um
+switches of the APS are one device of 6 rows of 40 fingers (w = 5 um), and the cascode's 948 fingers are
+two devices of 6 rows of 79, so that no p diffusion lies 15 um or more from its ring (LU.3). xctop
+(36.2 um) and xcbot (31.6 um) are larger than the 30 um that the MIM generator allows by default, so the
+script raises its limit for them; both decks pass them.
+
+On the extracted core the flag rises 12.5, 15.7 and 8.7 ns after vout crosses 1.150 V at tt, ss and ff
+(`signoff sim signoff/assist_core.toml core_fire`), against 4.9, 5.8 and 3.3 ns on the same schematics
+without their wire loads (`--schematic`). Most of the difference is the wiring of the comparator's o2, d2
+and ob: with their extracted capacitors taken out of an earlier extraction, the tt figure fell from
+15.2 to 6.3 ns. The row of this configuration (25 ns) only shows that the drawn core fires while vout
+is held low. The extracted core has about 1,460 devices, because every
+finger is a device, and its run of 0.35 us takes about a minute at a corner with KLU.
 
 ## Documents
 

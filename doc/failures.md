@@ -190,3 +190,6 @@ The controller's replay ran from 2.1 to 3.0 us of the whole-circuit run, and its
 
 ## Co-simulation build: the patched shim lost in a path with capitals
 A clean-clone CI run in /tmp/ci.0Bny stopped at `make cosim`: Verilator failed on the stock verilator_shim.cpp (the VL_DATA macro error that the patched copy exists to avoid). The makefile wrote the patched shim's absolute path into build/cosim/.spiceinit, and ngspice lowers the case of the words it reads there, so vlnggen looked in /tmp/ci.0bny/..., found nothing, and fell back to the stock shim. Clones in paths with capitals (/tmp/ci.0Bxx, /tmp/ci.AB) failed and lowercase ones passed, so whether CI passed depended on the name that mktemp drew. Quoting the path did not help (tried in /tmp/ci.AB). The sourcepath is now the relative `./shim` (vlnggen runs in build/cosim and passes headers as `-I../` relative paths), and the build checks that the compile line names the patched shim and not the stock one. `make cosim` then built in /tmp/ci.AB.
+
+## Assist core layout: the comparator three times slower when drawn (open)
+The first drawing of the assist core (layout/assist_core.tcl) passes DRC and LVS, but on its capacitance-only extraction the flag rises 12.5, 15.7 and 8.7 ns after vout crosses 1.150 V on a 20 mV/ns fall at tt, ss and ff, against 4.9, 5.8 and 3.3 ns on the schematics without their wire loads (`signoff sim signoff/assist_core.toml core_fire`, with and without `--schematic`). Most of the difference is the wiring of the comparator's o2, d2 and ob, some 20 to 28 fF each, which the weak-inversion tail charges slowly: with those extracted capacitors taken out of an earlier extraction the tt figure fell from 15.2 to 6.3 ns, and reordering the devices and tracks brought it only to 12.5 ns. Every device has its own guard ring and every net its own track in a channel, which makes the wiring long. The comparator must be drawn tighter (shared rings, its output stage beside its load) before the core replaces the schematics in the whole circuit.
