@@ -5,7 +5,7 @@ DATA ?= bench/sweep.csv
 CORNERS := tt ss ff
 JOBS ?= 2
 
-.PHONY: all deps typ corners crossings trim sweep test logic flow signoff synth core clean
+.PHONY: all deps typ corners crossings trim sweep test logic logic-bench flow signoff synth core clean
 
 all: cosim synth
 
@@ -61,10 +61,16 @@ test: deps
 # controller testbench in Icarus, on the RTL
 CTRL_RTL := rtl/ldo_icg.sv rtl/ldo_flag_catch.sv rtl/ldo_ctrl.sv
 
-logic:
+# logic-bench exits 0 once the testbench has printed its figures, so that the sign-off judges
+# them; logic also fails on any failure or unknown output
+logic-bench:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/tb.vvp tests/logic/tb_ldo_ctrl.sv $(CTRL_RTL)
-	vvp -n build/logic/tb.vvp
+	vvp -n build/logic/tb.vvp > build/logic/tb.log; status=$$?; cat build/logic/tb.log; exit $$status
+
+logic: logic-bench
+	grep -qx 'failures = 0' build/logic/tb.log
+	grep -qx 'unknown_outputs = 0' build/logic/tb.log
 
 # controller through the stock OpenROAD flow for sky130hd, in build/flow
 flow:

@@ -324,3 +324,67 @@ Cases that passed: dc tap ratios within 0.1 % at every corner; preamplifier gain
 mode 0.61 to 0.73 V at tt and ff; hysteresis 0.45 to 0.74 mV a side; decision time 0.63 to 1.7 ns;
 clock kickback on the taps 0.03 to 0.3 mV and on vref_ss 0.07 to 0.45 mV peak to peak. Not run: the
 whole regulator, mismatch, the assist tap with its real load, and the soft start driving vout.
+
+The eighth loop trial (the fourth trial's taps, p_up and halved preamplifier load, with the register
+clocked by clk_reg, clk inverted and delayed 3.3, 5.6 and 2.6 ns at tt, ss and ff) was given to one
+reviewer with the specification and the changed blocks only, who did not read the failure records.
+None of the trial was kept. The reviewer ran whole-circuit transient runs at tt, ss and ff (the
+transient bench with more nodes saved, and a copy with a 0.1 ns step), the steady bench at ss and ff
+with 1.5 V and 1.95 V, dz_hold and dz_delay at several corners, and block decks of the comparator
+with the clk_reg chain, of the taps, and of large inputs, all on nominal devices. Their decks are not
+part of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 18 34
+
+   * - Case
+     - What the block did
+     - Result
+     - Covered by
+   * - LR-7
+     - The 4 mA limit cycle over the last 500 ns was 48.7, 55.2 and 68.6 mV wide at tt, ss and ff,
+       partly outside 1.2 V +/- 24 mV, and the same with a 0.1 ns step; at ff the cycle was six clocks
+       long and never read inside the dead zone. The steady bench met dc_accuracy (10.5 and 8.6 mV at
+       ss and ff) with no firing in its windows.
+     - high
+     - recovery stays pending; recorded in doc/failures.md (loop entry).
+   * - LR-8
+     - At ff the overshoot after the step was 75.5 mV against the own 60 mV row (59.2 mV from another
+       state before the step). The assist fired three times during the wake-up at tt and ff.
+     - high
+     - overshoot row on the transient bench (pending while the runs are void).
+   * - LR-9
+     - At ss and -40 C a decision on less than 0.5 mV came after clk_reg (5.3 ns at 0.5 mV, 8.5 ns at
+       0.4 mV, against 5.6 ns), and with low resistors and capacitors on less than 0.8 mV. In the whole
+       circuit at ss one of 108 transitions came after clk_reg. The co-simulated flops have no setup
+       time and clk_reg carried only 20 fF, so the margins are optimistic.
+     - high
+     - trial not kept; the controller's flow with the decisions arriving 2.6 ns before the edge missed
+       setup by 0.06 ns at ss_n40C_1v44 (doc/failures.md).
+   * - LR-10
+     - About 15 % of the decisions at 4 mA went against the sign of the input at the clock edge by
+       more than the hysteresis, by up to 2.3 to 4.0 mV at the comparator input, which fits a
+       preamplifier lag of a few nanoseconds.
+     - high
+     - recorded in doc/failures.md (the preamplifier's load as the remaining lag).
+   * - LR-11
+     - dz_hold at its 0.5 ns step read wrong levels at tt and toggled 48 and 50 times at ff and at ff
+       with 1.5 V; with a 50 ps step the same levels read right with no toggle. dz_current read
+       19.9 uA at ff and 16.6 uA at ff with 1.5 V, with the tail unchanged.
+     - medium
+     - dz_levels and dz_toggles (the bench's step is the crossings' open case too); dz_current is a
+       tt row.
+   * - LR-12
+     - 2 us after en the taps read 3.6, 4.6 and 3.9 mV high (at vout) at ss, tt and ff, decaying over
+       3.4 to 4 us, and a 150 mV supply step moved them by about 10 mV, 7 mV a few tenths of a
+       microsecond later and 4 mV 3 us later.
+     - high
+     - trial not kept; as LR-2, the tap dividers need their ratio held far tighter, or a lower
+       ladder impedance.
+
+Cases that passed: large inputs of 3 to 30 mV flipped the comparator every time at ss, tt and ff;
+dz_delay 2.72 ns at ss with low resistors and capacitors; the register's margin was 1.3 ns or more at
+every other corner tried; a 120 mV dip of vout moved the taps by 1 mV or less. Not run: mismatch,
+dz_offset, the iq, trim and bias_loop benches, steady at tt, the crossings in the whole circuit, and the
+extracted core.

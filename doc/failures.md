@@ -179,7 +179,7 @@ Eight changes were tried on working copies and none was kept, because none settl
 | No tap dividers, the ladder four times wider (4.3 uA, taps re-centred), p_up two units and p_dn one and a half | Tap lag about halved. The whole circuit swung by 121, 98 and 170 mV at tt, ss and ff with firings. |
 | A lead on the dead-zone taps: 0.6 pF, then 1.2 pF, from vout to each of tap_hi and tap_lo, so that the comparators see vout a little ahead of time | Worse at tt. The band was 125.5 and 119.4 mV with means of 1.162 and 1.133 V, the undershoot reached 0.952 and 0.879 V against 1.045 V without the lead, and wake-up missed its band. A unit switched on or off changes vout's slope by about 0.5 mV/ns, which the lead turns into a step of several millivolts at the taps, and a discrete-time model of the loop gave bands of 46 to 75 mV with the lead that a 44 kohm tap can have. Not traced further. |
 | The register clocked about 3.3, 5.6 and 2.6 ns (tt, ss, ff) after the comparators' falling-edge decision instead of on the next rising edge, from clk through an inverter, a 30 um res_high_po into a 0.13 pF MIM capacitor and two inverters (14 uA at tt) | The swing did not change: a band of 155.1 mV at tt (mean 1.194 V) and 162.0 mV at ss with firings. The ff run did not finish within its time-out with four runs at once. |
-| The fourth trial (per-tap dividers, p_up two units, the preamplifier's loads halved at the same tail) with the register clocked as in the row above | The first trial to settle into a steady code cycle at every corner, with no firing after 2.9 us: transient bands of 48.9, 56.3 and 68.9 mV at tt, ss and ff, means of 1.198, 1.200 and 1.198 V. At tt the cycle was two clocks above the dead zone and two below in a period of seven clocks. The steady bench met dc_accuracy (11.0, 10.7 and 10.0 mV at worst) and assist_quiet (no firing in its windows) at every corner and both supplies, with bands of 31 to 72 mV at 1 mA and 4 mA. But the dead-zone comparators chattered (dz_toggles 48 at ff, vout at 1.197 V) and read wrong levels (dz_levels 1 at tt and 2 at ff) at half the gain, their edges' sigma rose to 6.6 and 7.4 mV at tt (30 samples, against 3.1 and 4.2 mV), and the controller's flow missed setup by 0.06 ns at ss_n40C_1v44 with the comparators' decisions arriving 2.6 ns before the register's edge. |
+| The fourth trial (per-tap dividers, p_up two units, the preamplifier's loads halved at the same tail) with the register clocked as in the row above | The first trial to settle into a steady code cycle at every corner, with no firing after 2.9 us: transient bands of 48.9, 56.3 and 68.9 mV at tt, ss and ff, means of 1.198, 1.200 and 1.198 V. At tt the cycle was two clocks above the dead zone and two below in a period of seven clocks. The steady bench met dc_accuracy (11.0, 10.7 and 10.0 mV at worst) and assist_quiet (no firing in its windows) at every corner and both supplies, with bands of 31 to 72 mV at 1 mA and 4 mA. But the dead-zone comparators chattered (dz_toggles 48 at ff, vout at 1.197 V) and read wrong levels (dz_levels 1 at tt and 2 at ff) at half the gain, their edges' sigma rose to 6.6 and 7.4 mV at tt (30 samples, against 3.1 and 4.2 mV), and the controller's flow missed setup by 0.06 ns at ss_n40C_1v44 with the comparators' decisions arriving 2.6 ns before the register's edge. A design review of the trial (LR-7 to LR-12) also found an overshoot of 75.5 mV at ff, decisions on less than 0.5 mV that came after the register's edge at ss and -40 C, and taps 4 to 5 mV off their ratio for microseconds after wake-up. |
 
 The first two trials ran the transient deck with the code and the taps saved beside it, the next three `signoff sim signoff/ldo.toml transient` (with dz_hold or steady where named) at each corner, all on working copies with those edits. The lead trial ran `signoff sim signoff/ldo.toml transient --corner tt`, and the two register-clock trials `signoff sim signoff/ldo.toml transient` at each corner, on working copies of f9242fe. For the last, steady, dz_hold and dz_delay ran at each corner and dz_offset at tt, and the controller's flow (`make flow`) ran with above and below arriving 2.6 ns before the register's edge.
 
