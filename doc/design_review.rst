@@ -39,7 +39,9 @@ comparator, from the ``signoff run`` of ``.ci/run`` on a clean clone of commit a
      - The register clock is gated by sky130_fd_sc_hd__dlclkp and opens only when a shift is due.
      - iq bench with the synthesised controller as kit transistors under the activity of the same
        run: 47.5 uA at tt, of which 16.5 uA is the controller (met; iq bench rerun alone on commit
-       9bbcb60 after its replay deck's ground was mended, see ``doc/failures.md``). The flow run is not built yet.
+       9bbcb60 after its replay deck's ground was mended, see ``doc/failures.md``). The routed
+       controller (``make flow``) closes setup and hold at the slow and fast Liberty corners; the iq
+       bench still uses the synthesised netlist.
    * - DR-4
      - ss, 1.5 V, -40 C: the comparator delay was quoted for a step, and the trim tree adds delay,
        which put the undershoot at 197 mV.
@@ -72,7 +74,8 @@ comparator, from the ``signoff run`` of ``.ci/run`` on a clean clone of commit a
      - The iq bench runs the analog circuit with the co-simulated controller once, then the
        synthesised controller alone under the recorded activity.
      - iq bench; its CPU time is printed as ``cpu_whole_s`` and ``cpu_controller_s``:
-       142 and 1,013 CPU-seconds, over the 15 CPU-minutes planned (open).
+       181.5 and 645.1 CPU-seconds (13.8 CPU-minutes in all) in the ``.ci/run`` on 057888a, within the
+       15 CPU-minutes planned (met there; 142 and 1,013 in an earlier run, with eight runs at once).
    * - DR-8
      - Budgets used 200 pF at every corner, while the MIM is 178 to 223 pF.
      - medium

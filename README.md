@@ -21,87 +21,93 @@ and III).
 
 ## Results
 
-Every figure below is from schematics (kit devices with junction areas and estimated wire loads; no
-layout is drawn yet), with the controller co-simulated. The whole-circuit figures are from the transient
-and steady runs of a `.ci/run` on a clean clone of commit 673e642, on 2026-12-22, on 8 cores, which was
-stopped before its end (see Run time), so no verdict of `signoff run` stands for this commit. The other
-figures are from the `signoff sim` runs named below them. Every row that is not met is listed in
-`signoff/pending` with its reason.
+The figures below are from the `.ci/run` on a clean clone of commit 8e0c8e7 (2026-12-23, 8 cores),
+which ends with SIGNOFF PASS for the drawn core (`signoff/assist_core.toml`) and SIGNOFF OPEN for the
+macro (`signoff/ldo.toml`): every item that fails there is listed in `signoff/pending`. The whole-circuit
+and block figures are from schematics (kit devices with junction areas and estimated wire loads), with
+the controller co-simulated; only the core_fire row is on the extracted core. The transient and steady
+figures equal those of the first `.ci/run` of this round on commit 057888a, whose circuits are the same.
 Corners: tt at 1.8 V and 27 C; ss at 1.5 V and -40 C with high resistors and capacitors (223 pF of
 output capacitance); ff at 1.95 V and 85 C with low ones (178 pF).
 
-The assist path now lets go. After the step the APS relaxes around 1.150 V as a train of short firings
-for about 0.4 us while the code climbs, and then stops firing. The loop does not settle at 4 mA, though:
-vout swings between about 1.13 and 1.30 V with a period near 430 ns to the end of the run at every corner,
-and the assist fires at some of the lows. Because the settled band of the last 500 ns is 151 to 164 mV
-wide, the measurement fails every transient run, so none of its figures counts; the figures that those
-runs printed are given in brackets. The swing comes from the loop's delay: after vout crosses back over
-an edge the code keeps stepping for nearly two clocks (the sampling, the register's half clock and about
-20 ns of lag at the dead-zone comparators' inputs), more than a proportional pair of one unit a side can
-take out of each swing. Five trials that cut the lag and enlarged the pair are recorded in
-`doc/failures.md`; the best settled into a band of 42 to 56 mV against 40 mV and broke other rows, so
-none was kept.
+After the step the APS relaxes around 1.150 V as a train of short firings for about 0.4 us while the
+code climbs, and then lets go. The loop does not settle at 4 mA: vout swings between about 1.13 and
+1.31 V to the end of the run at every corner, and the assist fires at some of the lows. Because the band
+of the last 500 ns is 151 to 164 mV wide, the measurement fails every transient run, so none of its
+figures counts; the figures that those runs printed are given in brackets. The swing comes from the
+loop's delay against its one-unit proportional pair. Eight recorded trials (`doc/failures.md`) cut the
+delay and enlarged the pair. The best settled into steady code cycles of 48.9, 56.3 and 68.9 mV at tt, ss
+and ff and met the mean DC error and the quiet assist at every corner, but it broke the dead-zone
+comparators' own rows and the controller's setup timing, so it was not kept. The preamplifier's
+remaining lag and the sampling leave a band of 33 to 60 mV at ff by analysis, against 40 mV.
 
-| Row | Limit | tt | ss | ff | State |
-|---|---|---|---|---|---|
-| Undershoot, 20 uA to 4 mA in 2 ns (undershoot_typ) | 180 mV at tt | (160.9 mV) | | | open: void run |
-| Undershoot at every corner, extracted core (undershoot) | 180 mV | (160.9 mV) | (174.1 mV) | (139.8 mV) | open: void runs, no layout |
-| Recovery into the dead zone | 1.5 us | not settled | not settled | not settled | open: loop delay (`doc/failures.md`) |
-| Overshoot after the step (own row) | 60 mV | (113 mV) | (92 mV) | (108 mV) | open: void runs |
-| Wake-up to within 2 % at 20 uA | 2 us | (1.03 us) | (1.68 us) | (1.04 us) | open: void runs |
-| Mean DC error, 20 uA to 4 mA, 1.5 and 1.95 V | 24 mV | 11.4 / 22.3 mV | 15.9 / 28.2 mV | 13.0 / 13.4 mV | open |
-| Assist firings under steady 20 uA and 4 mA | 0 | 0 / 14 | 3 / 9 | 0 / 35 | open |
-| Phase margin of the drive_bias loop | 60 deg | 77.3 deg | 80.3 deg | 77.9 deg | met (signoff sim bias_loop) |
-| Quiescent current of the assist path and of the macro beyond 20 uA | 3 uA and 80 uA at tt | 2.19 uA and 55.2 uA (46.1 analog, 9.1 controller) | | | met (signoff sim iq on the tree of c325af1) |
-| Assist threshold after trim, 30 samples, -40 and 85 C | 4 mV | 3.4 mV or less in 48 runs | (4.4 mV nominal, -40 C) | (7.5 mV nominal, 85 C) | open: the partial run stopped after 48 tt runs; nominal ss and ff from signoff sim trim |
-| Armed trip against the test-mode trip at the middle code, 30 samples at tt (own row) | 0.5 mV | up to 3.4 mV | | | open: design review AR-6 (6 samples at 85 C, `signoff sim signoff/ldo.toml trim --corner tt --samples 6 --at temp=85`) |
-| Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met (Icarus) |
-| Dead-zone edges, 30 samples at tt, one transition each (own row) | 1 | 1 in every sample; sigma 3.1 mV upper, 4.2 mV lower | | | met (stretch rows print the sigma) |
-| Every own block row (unit current in mismatch, vgl rise while climbing, APS kick, bias headroom, dead-zone toggles, decision time, edge error) | | met | met | met | signoff sim on 673e642 |
-| Controller flow: worst setup and hold slack at the slow and fast Liberty corners with a 5 % derate, and routing, antenna and DRC violations | 0 ns, 0 ns, 0 | 0.41 ns, 0.11 ns, 0 | | | met (`signoff sim signoff/ldo.toml flow --corner tt`) |
-| Model undershoot within 15 % of the transistors | 15 % | | | | not built |
+| Row | Limit | tt | ss | ff | Kind | State |
+|---|---|---|---|---|---|---|
+| Undershoot, 20 uA to 4 mA in 2 ns (undershoot_typ, undershoot) | 180 mV | (160.9 mV) | (174.1 mV) | (139.8 mV) | schematic | open: void runs; the row asks for the extracted core |
+| Recovery into the dead zone | 1.5 us | not settled | not settled | not settled | schematic | open: loop delay |
+| Overshoot after the step (own row) | 60 mV | (113.1 mV) | (92.1 mV) | (108.4 mV) | schematic | open: void runs |
+| Wake-up to within 2 % at 20 uA | 2 us | (1.03 us) | (1.68 us) | (1.04 us) | schematic | open: void runs |
+| Mean DC error, 20 uA to 4 mA, 1.5 / 1.95 V | 24 mV | 11.4 / 22.3 mV | 15.9 / 28.2 mV | 13.0 / 13.4 mV | schematic | open |
+| Assist firings under steady 20 uA and 4 mA, 1.5 / 1.95 V | 0 | 0 / 14 | 3 / 9 | 0 / 35 | schematic | open |
+| Phase margin of the drive_bias loop | 60 deg | 77.3 deg | 80.3 deg | 77.9 deg | schematic | met |
+| Quiescent current of the assist path, and of the macro beyond 20 uA | 3 uA, 80 uA at tt | 2.19 uA, 55.2 uA | | | schematic | met |
+| Assist threshold after trim, 30 samples at -40 and 85 C | 4 mV | 3.38 mV, no value in 3 of 60 runs | 4.53 mV | 10.94 mV, no value in 3 of 60 runs | schematic | open: drift, spread and six runs without a value |
+| Armed trip against the test-mode trip, 30 samples at tt (own row) | 0.5 mV | 0.88 mV at -40 C, 3.88 mV at 85 C, 3 runs without a value | | | schematic | open (AR-6) |
+| Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus | met |
+| Controller flow: setup and hold slack at the slow and fast Liberty corners, 5 % derate; violations | 0 ns, 0 ns, 0 | 0.41 ns, 0.11 ns, 0 | | | routed | met |
+| Dead-zone edges, 30 samples at tt, one transition each | 1 | 1 in every sample; sigma 3.1 and 4.2 mV | | | schematic | met (the sigma is a stretch row) |
+| Disabled macro's supply current (own row) | 2 uA | 0.38 uA | 0.29 uA | 1.36 uA | schematic | met (`signoff sim ... disabled` on 8e0c8e7) |
+| Assist core alone, flag after vout crosses 1.150 V (own row) | 25 ns | 12.5 ns | 15.7 ns | 8.7 ns | extracted | met; the schematics give 4.9, 5.8 and 3.3 ns |
+| Model undershoot within 15 % of the transistors | 15 % | | | | model | not built |
 
-The mean DC error and the firings list 1.5 V and 1.95 V.
+The mean DC error and the firings list 1.5 V and 1.95 V. The trimmed threshold is the largest error over
+the runs that gave a value, from the trim bench's run logs. The undershoot row counts on the extracted
+core, which the whole-circuit benches do not use yet.
 
 ![transient bench at tt](doc/transient_tt.png)
+![transient bench at ss](doc/transient_ss.png)
+![transient bench at ff](doc/transient_ff.png)
 
-(`doc/transient_tt.png` is generated by `doc/plot_transient.py` from the transient bench's wrdata file
-of that run. The script needs matplotlib, which CI does not use or install.)
+The three pictures are generated by `doc/plot_transient.py` from the transient bench's wrdata files of
+the `.ci/run` on 057888a. The script needs matplotlib, which CI does not use or install.
 
 ### Block figures the plan depends on
 
 | Figure | Target | tt | ss | ff |
 |---|---|---|---|---|
 | Unit current, vout at 1.2 V (0.6, 0.3 and 0.75 V across) | 80 uA or more at ss, 130 uA or less at ff | 102.8 uA | 93.9 uA | 115.0 uA |
+| Unit current, 30 samples at ss and ff | 80 to 130 uA | | 84.6 uA or more | 120.1 uA or less |
 | Quarter-width unit current | a quarter of the unit | 25.7 uA | 23.5 uA | 28.7 uA |
 | drive_bias supply current | 30 uA at tt (own row) | 26.9 uA | 21.2 uA | 32.6 uA |
-| vgl settled after en | 300 ns | 73 ns | 134 ns | 50 ns |
+| vgl settled after en | 300 ns | 72 ns | 135 ns | 49 ns |
 | APS current, vout held at 1.10 V | 6 to 10.5 mA | 8.13 mA | 6.07 mA | 9.12 mA |
-| Assist delay, vout crossing 1.150 V on a 20 mV/ns ramp through the ladder, to the comparator output | 2 ns | 4.82 ns | 5.48 ns | 3.32 ns |
-| APS release, vout rising back through 1.150 V at 45 mV/ns, to the APS gate within 10 % of vin | 3 ns | 2.26 ns | 1.35 ns | 2.53 ns |
-| Assist path quiescent current (vina), block bench | 3 uA at tt | 2.20 uA | 1.40 uA | 3.70 uA |
+| Assist delay, vout crossing 1.150 V on a 20 mV/ns ramp through the ladder, to the comparator output | 2 ns | 4.81 ns | 5.47 ns | 3.35 ns |
+| APS release, vout rising back through 1.150 V at 45 mV/ns, to the APS gate within 10 % of vin | 3 ns | 2.26 ns | 1.35 ns | 2.51 ns |
+| Assist path quiescent current (vina), block bench | 3 uA at tt | 2.20 uA | 1.40 uA | 3.65 uA |
+| APS gate rising again with vout held 20 mV / 40 mV below the threshold | 0 | 114 / 1 | 62 / 52 | 1 / 1 |
+| APS on with vout above the threshold, tail gate pulled to vina / to vss | 0 ns | 0 / 138.9 ns | 0 / 0 ns | 0 / 138.9 ns |
+| APS on after vout falls to 1.160 V, 10 mV above the threshold | 0 ns | 0 ns | 0 ns | 179.9 ns |
+| vgl rise while the code climbs two units a clock | 10 mV | 5.0 mV | 5.5 mV | 4.6 mV |
+| Dead-zone comparators' supply current | 15 uA at tt (own row) | 13.6 uA | | |
+| Dead-zone decision time | 3 ns | | 2.44 ns | 0.99 ns |
 
-The block figures are from `signoff sim signoff/ldo.toml unit_current aps_current assist_release
---corner tt,ss,ff` on the tree of commit 673e642 (the assist delay as printed by assist_release).
-
-The assist delay misses its 2 ns at every corner. Six recorded attempts, in `doc/failures.md`, show that
-it follows the tail current on the falling ramp, which the 3 uA row for the whole assist path bounds. The
-design review of the new comparator (`doc/design_review.rst`) found the APS switching on and off with
-vout 16 to 40 mV below the threshold, no fail-safe behaviour with the coupled tail gate forced to either
-rail, an untrimmed threshold sigma of 10 to 13 mV at vout against 8 mV, and a boost that follows the APS
-gate, which arm and test gate. These are open items in `signoff/pending`.
+The block figures are from the same `.ci/run`. The assist delay misses its 2 ns at every corner; six
+recorded attempts, in `doc/failures.md`, show that it follows the tail current on the falling ramp, which
+the 3 uA row for the whole assist path bounds. The design review of the new comparator
+(`doc/design_review.rst`) found the APS switching on and off with vout 16 to 40 mV below the threshold,
+no release with the coupled tail gate forced to vss, a fast fall that fires the APS at ff, an untrimmed
+threshold sigma of 10 to 13 mV at vout against 8 mV, and a boost that follows the APS gate, which arm
+and test gate. The block benches assist_hold, assist_failsafe and assist_divider now hold those cases as
+own rows. These are open items in `signoff/pending`.
 
 ### Run time
 
-Two `.ci/run` attempts on clean clones were stopped before their end. The first (commit a3163c1) showed
-that the trim bench's 180 runs took about five minutes each with the new comparator, whose dc points
-each need gmin stepping; the bench was changed (`doc/failures.md`). The second (commit 673e642) ran the
-whole-circuit benches, the bias loop, the iq bench and 56 of the 180 trim runs in 17 minutes before it was
-stopped for lack of session time; its trim runs took 1.5 to 2 minutes each with eight at once. The
-whole-circuit transient (5.2 us) and steady (7 us) runs took about 8 and 10 minutes each with eight runs
-at once, and the dz_offset runs about 1.8 CPU-minutes each instead of about 6. A whole `.ci/run` is
-estimated at about an hour on 8 cores, over the 30 minutes that the plan aims at; the trim bench is the
-largest share.
+The `.ci/run` on 8e0c8e7 took WALL_B s on 8 cores. The first of this round, on 057888a, took 4092 s;
+it failed only the planted logic fault, whose bench exited non-zero on its own failures (fixed in
+8e0c8e7, `doc/failures.md`). The largest shares are the trim bench's 180 runs (1.5 to 2 minutes each
+with eight at once) and the whole-circuit transient and steady runs (8 to 12 minutes each). This is over
+the 30 minutes that the plan aims at. The flow adds about 2 minutes and the drawn core's configuration
+about 2 minutes.
 
 ## Use
 
@@ -175,8 +181,8 @@ vout falls once more. After a step the APS therefore relaxes around 1.150 V as a
 
 ## Trim
 
-The trim runs in test mode with the loop held off. The tester forces vout to 1.150 V, steps trim through
-the 32 codes, reads flag at each once it has settled, and writes one row a code (`code,vout_v,flag`).
+The trim runs in test mode with the loop held off. The tester forces vout to 1.15075 V, half a step above the
+1.150 V target, steps trim through the 32 codes, reads flag at each once it has settled, and writes one row a code (`code,vout_v,flag`).
 `python3 -m trim FILE` (or `make trim DATA=FILE`) checks that every code 0 to 31 is present once and in
 order, that vout was held, and that flag falls exactly once, and picks the first code at which flag reads 0.
 That code's threshold lies within one 1.5 mV step below 1.150 V. A skipped code, a garbled or truncated
@@ -256,5 +262,6 @@ finger is a device, and its run of 0.35 us takes about a minute at a corner with
 
 ## Documents
 
+- `doc/datasheet.md`: the macro's reference manual, with every row of the specification and its figures.
 - `doc/design_review.rst`: the findings of the plan's review and the test or run that covers each.
 - `doc/failures.md`: each design failure met, with its cause and fix.

@@ -193,3 +193,9 @@ A clean-clone CI run in /tmp/ci.0Bny stopped at `make cosim`: Verilator failed o
 
 ## Assist core layout: the comparator three times slower when drawn (open)
 The first drawing of the assist core (layout/assist_core.tcl) passes DRC and LVS, but on its capacitance-only extraction the flag rises 12.5, 15.7 and 8.7 ns after vout crosses 1.150 V on a 20 mV/ns fall at tt, ss and ff, against 4.9, 5.8 and 3.3 ns on the schematics without their wire loads (`signoff sim signoff/assist_core.toml core_fire`, with and without `--schematic`). Most of the difference is the wiring of the comparator's o2, d2 and ob, some 20 to 28 fF each, which the weak-inversion tail charges slowly: with those extracted capacitors taken out of an earlier extraction the tt figure fell from 15.2 to 6.3 ns, and reordering the devices and tracks brought it only to 12.5 ns. Every device has its own guard ring and every net its own track in a channel, which makes the wiring long. The comparator must be drawn tighter (shared rings, its output stage beside its load) before the core replaces the schematics in the whole circuit.
+
+## Logic bench: the planted fault read as a crash
+The controller's testbench returned a non-zero status whenever a check failed, so with the planted logic fault the bench's command exited with 2 before the sign-off could read its figures, and the faults check counted no row that went from pass to fail (first `.ci/run` of this round, on 057888a). The testbench now finishes with status 0 once it has printed failures and unknown_outputs, the sign-off's bench runs `make logic-bench`, and `make logic` fails on any failure or unknown output by reading those lines.
+
+## Trim sweep: the recorded file older than its bench
+The committed tester sweep (`bench/sweep.csv`) still held vout at 1.1500 V, from before the trim bench forced vout half a step above the target (1.15075 V). It was recorded again with `make sweep`.
