@@ -36,14 +36,22 @@ cflag flag 0 10f
 .control
 set num_threads=1
 save i(vhold) v(vgl) v(vin) v(xcore.aps_g)
-tran 1n 1.5u
-meas tran ihold avg i(vhold) from=1.45u to=1.5u
+tran 0.1n 1.5u
 meas tran vgl_before find v(vgl) at=1.19u
 meas tran vgl_after find v(vgl) at=1.5u
 meas tran vgl_min min v(vgl) from=1.19u to=1.5u
 meas tran gate_on find v(xcore.aps_g) at=1.5u
-let aps_ma = ihold*1e3
 let vgl_kick_mv = (vgl_before - vgl_min)*1e3
-print aps_ma gate_on vgl_kick_mv vgl_before vgl_after
+print gate_on vgl_kick_mv vgl_before vgl_after
+
+* The gate can fall back and forth while vout is held below the threshold (the assist_hold rows), so
+* the switch's current is averaged only while its gate is within 10 % of vss, and the share of the
+* window for which it was is printed beside it.
+linearize i(vhold) v(xcore.aps_g) v(vin)
+let window = time ge 1.45u
+let held = window * (v(xcore.aps_g) lt 0.1*v(vin))
+let aps_ma = mean(i(vhold)*held)/mean(held)*1e3
+let gate_on_share = mean(held)/mean(window)
+print aps_ma gate_on_share
 .endc
 .end

@@ -87,8 +87,13 @@ def write_sweep(path, sweep, corner):
             handle.write(f"{code},{vout:.4f},{flag}\n")
 
 
-ARMED_WINDOW_V = 0.005
-ARMED_STEP_V = 0.00025
+# armed trips: a slow fall of vout from above the expected trip to below it
+ARMED_ABOVE_V = 0.015
+ARMED_BELOW_V = 0.010
+ARMED_HOLD_S = 2e-6
+ARMED_ARM_S = 0.5e-6
+ARMED_RATE_V_PER_S = 500.0
+ARMED_LIFT_V = 0.04
 
 
 def threshold_deck(run, name, test, arm):
@@ -117,20 +122,49 @@ def test_mode_trips(run, codes):
     return read_trips(run, "test_mode", deck, codes)
 
 
-def armed_trips(run, codes, centres):
-    """DC trip of vout, falling, armed and with test low, within a window about each code's
-    test-mode trip. vout is forced with no series resistance, so the assist switch cannot
-    move it. Each point past the trip needs gmin stepping, as the switch's gate feeds back
-    into the comparator, so a sweep over the whole range took two minutes a run."""
-    deck = threshold_deck(run, "armed", test=0, arm="{vdd}")
-    for index, (code, centre) in enumerate(zip(codes, centres)):
-        set_trim(deck, code, run.vdd)
-        top, bottom = centre + ARMED_WINDOW_V, centre - ARMED_WINDOW_V
-        deck.append(f"dc vforce {top:.5f} {bottom:.5f} -{ARMED_STEP_V}")
-        deck.append(f"meas dc trip{index} when v(flag)={0.5 * run.vdd} rise=1")
-    deck.append(".endc\n.end\n")
-    return read_trips(run, "armed", deck, codes,
-                      f"the armed trip is more than {ARMED_WINDOW_V * 1e3:.0f} mV from the test-mode trip")
+def armed_trip(run, name, code, centre):
+    """Trip of vout, falling, armed and with test low, on a slow ramp from 15 mV above an expected
+    trip to 10 mV below it.
+
+    Below the threshold the armed comparator turns the assist switch on and off every few
+    nanoseconds, so there is no fired operating point, and the first fired point of a dc sweep moved
+    by up to 4.5 mV with the sweep's end point. Once flag rises, a latch in the bench lifts vout 40 mV,
+    so that the run does not follow those oscillations, and the trip is read from the ramp. The
+    comparator's delay of a few nanoseconds moves the reading by microvolts at 0.5 mV/us. The fixture
+    arms after its operating point, as the controller arms after en, because the operating point with
+    the switch armed failed the first time step in some mismatch samples."""
+    arm = f"pwl(0 0 {ARMED_ARM_S * 1e9:.1f}n 0 {ARMED_ARM_S * 1e9 + 0.1:.1f}n {{vdd}})"
+    fixture = FIXTURE.format(root=run.root, test=0, arm=arm)
+    top, bottom = centre + ARMED_ABOVE_V, centre - ARMED_BELOW_V
+    stop = ARMED_HOLD_S + (top - bottom) / ARMED_RATE_V_PER_S
+    # fired integrates flag and then holds itself through the square term; it is clamped and smooth
+    # in node voltages, because a condition on v(flag) was set by an unconverged iteration
+    deck = [f"trim threshold, armed\n{run.header}\n{run.netlist}\n{fixture}",
+            f"vramp ramp 0 pwl(0 {top:.6f} {ARMED_HOLD_S * 1e6:.3f}u {top:.6f} {stop * 1e6:.3f}u {bottom:.6f})",
+            f"bforce vout 0 v = v(ramp) + {ARMED_LIFT_V} * min(max(v(fired), 0), 1)",
+            f"bfire 0 fired i = ((time > 0) ? 1e-4 : 0) * max(1.0 - v(fired), 0) * "
+            f"(max(v(flag), 0) / {run.vdd} + 10 * v(fired) * v(fired))",
+            "cfire fired 0 1p", "rfire fired 0 100k"]
+    deck += [f"vtrim{bit} trim{bit} 0 {run.vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
+    deck += [".control", "save v(ramp) v(fired)", f"tran 20n {stop * 1e6:.3f}u",
+             f"meas tran settled find v(fired) at={0.5 * ARMED_HOLD_S}",
+             f"meas tran tfire when v(fired)=0.5 rise=1 td={0.5 * ARMED_HOLD_S}",
+             "meas tran trip find v(ramp) when v(fired)=0.5 rise=1", ".endc", ".end", ""]
+    log, _ = run.ngspice(name, "\n".join(deck))
+    values = {}
+    for key in ("settled", "tfire", "trip"):
+        found = re.search(rf"(?m)^{key}\s*=\s*(\S+)", log)
+        try:
+            values[key] = float(found.group(1)) if found else None
+        except ValueError:
+            values[key] = None
+    if values["settled"] is None or values["settled"] >= 0.5:
+        run.fail(f"flag was already high before the ramp in {name}; see {name}.log")
+    if values["tfire"] is None or values["trip"] is None:
+        run.fail(f"no flag crossing between {top:.4f} and {bottom:.4f} V in {name}; see {name}.log")
+    if values["tfire"] < ARMED_HOLD_S:
+        run.fail(f"flag rose at {top:.4f} V, before the ramp, in {name}; see {name}.log")
+    return values["trip"]
 
 
 def read_trips(run, name, deck, codes, hint=""):
@@ -154,7 +188,8 @@ def main():
     # code is found in test mode; the chosen code's window is placed from it by the nominal step
     (test_mode,) = test_mode_trips(run, [MIDDLE_CODE])
     estimate = test_mode - (code - MIDDLE_CODE) * STEP_V
-    trimmed, untrimmed = armed_trips(run, [code, MIDDLE_CODE], [estimate, test_mode])
+    trimmed = armed_trip(run, "armed_trimmed", code, estimate)
+    untrimmed = armed_trip(run, "armed_middle", MIDDLE_CODE, test_mode)
     print(f"code = {code}")
     print(f"offset_mv = {abs(trimmed - THRESHOLD_V) * 1e3:.3f}")
     print(f"offset_untrimmed_mv = {abs(untrimmed - THRESHOLD_V) * 1e3:.3f}")

@@ -199,3 +199,12 @@ The controller's testbench returned a non-zero status whenever a check failed, s
 
 ## Trim sweep: the recorded file older than its bench
 The committed tester sweep (`bench/sweep.csv`) still held vout at 1.1500 V, from before the trim bench forced vout half a step above the target (1.15075 V). It was recorded again with `make sweep`.
+
+## aps_current: the current averaged over a switching gate
+At ss the assist switch's gate falls and rises every few nanoseconds while vout is held at 1.10 V (the assist_hold rows), and the bench averaged the current over 50 ns of that switching and read the gate at a single instant. It printed 6.07 mA at ss, while the switch carries about 7.5 mA with its gate held low (found by the model bench's power-path fit). The bench now averages the current only while the gate is within 10 % of vss and prints the share of the window for which it was: 7.52 mA for 79 % of the window at ss, 8.13 and 9.12 mA for all of it at tt and ff (signoff sim aps_current at each corner on this tree).
+
+## Model: the assist output stuck high after a short crossing
+The first model scheduled each change of the assist comparator with its own delay, so a crossing shorter than the fire delay less the release delay left the output high, and the APS then held vout at vin. A second fault made the soft start read the time of en one model step late, and vref_ss spiked for that step at each enable. The closed-loop controller testbench found both (six failures with typical parameters). The output is now inertial, as a comparator with its delay behaves, and the model samples en in its own time step. The model's stimulus bench also started en low without an edge, which left the controller unreset until the first en edge; en now starts unknown and falls at time zero.
+
+## Trim bench: the armed trip read from a dc sweep
+The trim bench found the armed threshold with a dc sweep of the forced vout within 5 mV of the test-mode trip. Below the threshold the armed comparator turns the assist switch on and off every few nanoseconds, so there is no fired operating point, and the first fired point of a sweep depended on how far the sweep went. For one mismatch sample at tt and 85 C the sweep read 1.1544 V with its own window and 1.15115 V when swept further, while a slow ramp put the trip at 1.1556 V (found while the model bench's threshold-spread runs were built). The bench read up to 4.5 mV low, and runs that gave no value (samples 17, 23 and 28 at tt and 85 C) came from this method, not from the comparator. The armed trip is now read from a fall of vout at 0.5 mV/us from 15 mV above the expected trip to 10 mV below it, with a latch in the bench that lifts vout 40 mV once flag rises, and the fixture arms after its operating point. trim_mode_shift fell from 3.88 to 0.53 mV at tt and 85 C and every tt run gave a value (signoff sim trim at every corner; its 180 runs took 11 minutes on 8 cores).
