@@ -30,9 +30,12 @@ comparator, from the ``signoff run`` of ``.ci/run`` on a clean clone of commit a
        integrator, the code swings and the assist fires under a steady load.
      - high
      - Proportional pair p_up and p_dn driven straight from the dead-zone latches.
-     - steady ``assist_fires``: 1 or 2 firings at every corner and supply (open, pending); the loop
-       runs away at 1.95 V through the assist comparator (``doc/failures.md``). The real-number
-       model's limit cycle is not built yet.
+     - steady ``assist_fires``: 0 and 14 at tt (1.5 and 1.95 V), 3 and 9 at ss, 0 and 35 at ff
+       (``.ci/run`` on 057888a; open, pending). The real-number model fitted at ff (``make model``,
+       ``doc/model.md``) swings with a band of 128.3 mV at 4 mA after the step and fires 156 times,
+       against a band of 151 to 164 mV in the transistor runs, so the model shows the same lack of
+       damping; the pair does not settle the loop against a dead-zone lag of
+       20 to 26 ns.
    * - DR-3
      - tt, 20 uA: a free-running 64-bit register draws 81 to 85 uA of clock power.
      - high

@@ -30,7 +30,7 @@ def write_parameters(path, parameters):
 
 
 def build(root, folder):
-    binary = os.path.join(folder, "model.vvp")
+    binary = os.path.abspath(os.path.join(folder, "model.vvp"))
     result = subprocess.run(["iverilog", "-g2012", "-o", binary] + [os.path.join(root, s) for s in SOURCES],
                             capture_output=True, text=True)
     if result.returncode != 0:
@@ -46,6 +46,8 @@ def write_load(path, points):
 
 def simulate(binary, folder, name, parameters_path, vin, load, stop_s, en_s=200e-9, trim=16, sample_s=0.5e-9):
     """Run one load sequence; return the trace as arrays (time, vout, flag, code)."""
+    folder = os.path.abspath(folder)
+    parameters_path = os.path.abspath(parameters_path)
     load_path = os.path.join(folder, f"{name}.load")
     trace_path = os.path.join(folder, f"{name}.dat")
     write_load(load_path, load)

@@ -2,11 +2,12 @@
 
 Each corner's model bench run leaves params.txt and fit.json in its run folder. The model
 then runs a seeded sequence of load steps between 20 uA and 4 mA with edges of 1 to 10 ns,
-dwelling 2 to 5 us at each level, for at least 100 us after the wake-up. Every step is
-judged as the transient bench judges the single one: the undershoot of a rising load from
-the mean over the 200 ns before it, the overshoot of a falling load above 1.2 V, and the
-band of the last 500 ns of each dwell, which must lie within 1.2 V +/- 24 mV and be 40 mV
-wide or less.
+dwelling 2 to 5 us at each level, for at least 100 us after the wake-up. A rising step is
+judged as the transient bench judges the single one, by the undershoot from the mean over
+the 200 ns before it, and by the lowest vout. A falling step (the 4 mA to 20 uA release) is
+judged by its peak and by the time until vout is back within 1.2 V +/- 24 mV for good, or
+counted as unrecovered if the dwell ends first. The last 500 ns of each dwell must lie
+within 1.2 V +/- 24 mV and be 40 mV wide or less.
 """
 
 import argparse
@@ -49,22 +50,30 @@ def sequence(seed):
 def judge(data, steps, stop):
     t, vout, flag = data["time"], data["vout"], data["flag"]
     ends = [start for start, _, _ in steps[1:]] + [min(stop, t[-1])]
-    undershoots, overshoots, unsettled, fires = [], [], 0, 0
+    undershoots, lows, peaks, recoveries = [], [], [], []
+    unrecovered, unsettled, fires = 0, 0, 0
     for (start, edge, rising), end in zip(steps, ends):
         before = window_mean(t, vout, start - 200e-9, start)
         during = (t >= start) & (t < end)
         if rising:
             undershoots.append(before - vout[during].min())
+            lows.append(vout[during].min())
         else:
-            overshoots.append(vout[during].max() - NOMINAL_V)
+            peaks.append(vout[during].max())
+            outside = np.flatnonzero(np.abs(vout[during] - NOMINAL_V) > CENTRE_V)
+            if outside.size and outside[-1] == during.sum() - 1:
+                unrecovered += 1
+            elif outside.size:
+                recoveries.append(t[during][outside[-1]] - start)
         tail = (t >= end - SETTLE_S) & (t < end)
         low, high = vout[tail].min(), vout[tail].max()
         if abs(0.5 * (low + high) - NOMINAL_V) > CENTRE_V or high - low > WIDTH_V:
             unsettled += 1
         fires += count_rising(t, flag, 0.5, start + edge + 1e-6, end)
-    return {"steps": len(steps), "undershoot_max_mv": max(undershoots) * 1e3,
-            "overshoot_max_mv": max(overshoots) * 1e3, "unsettled_dwells": unsettled,
-            "late_assist_fires": fires}
+    return {"steps": len(steps), "undershoot_max_mv": max(undershoots) * 1e3, "vout_min_v": min(lows),
+            "vout_peak_v": max(peaks), "release_unrecovered": unrecovered,
+            "release_recovery_max_us": max(recoveries) * 1e6 if recoveries else float("nan"),
+            "unsettled_dwells": unsettled, "late_assist_fires": fires}
 
 
 def main(argv=None):

@@ -90,8 +90,19 @@ def test_judge_reads_undershoot_and_overshoot():
     steps = [(3e-6, 2e-9, True), (8e-6, 2e-9, False)]
     figures = sequences.judge(synthetic_trace(0.1, 0.05), steps, 12e-6)
     assert figures["undershoot_max_mv"] == pytest.approx(100, abs=0.01)
-    assert figures["overshoot_max_mv"] == pytest.approx(50, abs=0.01)
+    assert figures["vout_min_v"] == pytest.approx(1.1, abs=1e-6)
+    assert figures["vout_peak_v"] == pytest.approx(1.25, abs=1e-6)
+    assert figures["release_recovery_max_us"] == pytest.approx(0.1, abs=0.002)
+    assert figures["release_unrecovered"] == 0
     assert figures["unsettled_dwells"] == 0
+
+
+def test_judge_counts_a_release_that_does_not_recover():
+    data = synthetic_trace(0.1, 0.05)
+    data["vout"][data["time"] > 8e-6] = 1.5
+    figures = sequences.judge(data, [(3e-6, 2e-9, True), (8e-6, 2e-9, False)], 12e-6)
+    assert figures["release_unrecovered"] == 1
+    assert figures["unsettled_dwells"] == 1
 
 
 def test_judge_counts_an_unsettled_dwell():

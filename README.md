@@ -119,12 +119,14 @@ OPEN means that everything that failed is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make typ` | Builds the co-simulation library, then runs the whole regulator at 27 C and 1.8 V: wake-up, the 20 uA to 4 mA step in 2 ns and steady limit cycling at 20 uA, 1 mA and 4 mA. Prints wake_us, undershoot_mv, recovery_us, dc_error_mv and assist_fires. |
-| `make test` | The project's own tests: the trim procedure, the waveform measurements and the gate-netlist writer (pytest). |
+| `make test` | The project's own tests: the trim procedure, the waveform measurements, the model's fits, trim draws and load sequences, and the gate-netlist writer (pytest). |
 | `make corners` | The whole-circuit and block benches at tt, ss and ff, and the dead-zone offset over 30 mismatch samples. |
 | `make crossings` | Each block's short benches at the five crossings of `bench/crossings.toml` (outside CI); results in `doc/corners.md`. |
 | `make trim DATA=bench/sweep.csv` | Runs the production trim procedure on a recorded sweep and prints the chosen code. |
 | `make sweep` | Records `bench/sweep.csv` from the trim bench's tester sequence at tt (the committed file was made by it). |
-| `make logic` | The controller's self-checking testbench in Icarus. |
+| `make logic` | The controller's two self-checking testbenches in Icarus: open loop against a reference model of the register, and closed loop around the real-number model with its typical fit (`model/params_tt.txt`). |
+| `make model` | Fits the real-number model at tt, ss and ff (the model bench), runs the load step and the 1000 trim draws at each, then 100 us of load steps on each fit. Results in `doc/model.md`. |
+| `make model-params` | Rewrites `model/params_tt.txt` from the model bench at tt. |
 | `make flow` | The controller through the stock OpenROAD flow for sky130hd in `build/flow`, about 2 minutes on 2 cores. Prints setup_slack_ns, hold_slack_ns and violations. |
 | `make signoff` | `signoff run signoff/ldo.toml`, as CI runs it. |
 | `make core` | Draws the assist core in Magic (`build/layout/`), with its schematics without wire loads. |
@@ -135,9 +137,9 @@ the drawn assist core from source, runs `signoff run` on every configuration in 
 
 The machine must provide ngspice 45 with libngspice and `vlnggen`, Verilator 5, Icarus Verilog 12 or later,
 Yosys with read_slang, Magic 8.3, the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`
-with OpenROAD and KLayout, and `signoff`. Python 3 needs numpy and pytest
-(`requirements.txt`). The specification names scipy for scripts; nothing here needs it yet, so it is not
-installed.
+with OpenROAD and KLayout, and `signoff`. Python 3 needs numpy, scipy and pytest
+(`requirements.txt`), which `.ci/run`, `make typ` and `make test` install. The plot generators in `doc/`
+also need matplotlib, which nothing in CI uses.
 
 ## Ports
 
@@ -265,3 +267,4 @@ finger is a device, and its run of 0.35 us takes about a minute at a corner with
 - `doc/datasheet.md`: the macro's reference manual, with every row of the specification and its figures.
 - `doc/design_review.rst`: the findings of the plan's review and the test or run that covers each.
 - `doc/failures.md`: each design failure met, with its cause and fix.
+- `doc/model.md`: the real-number model, its equations, fits and results.

@@ -185,6 +185,25 @@ The first two trials ran the transient deck with the code and the taps saved bes
 
 What remains in the last trial was measured with a scratch deck (not part of the project) that drives vout of the ladder with a 1 mV/ns triangle between 1.167 and 1.233 V into both dead-zone comparators and the soft start, at ff. The taps stayed within 1.7 mV (at vout) of their dc ratio, but the decisions came 6 to 17 mV late when a tap fell through its edge and up to 4 mV late when it rose. The preamplifier's differential output followed its input with a time constant of about 7 ns even at twice the tail into half the load, because the drains of its large input pair and the bodies of its load resistors load that node. A unit moves vout by up to 0.65 mV/ns at ff (115 uA into 178 pF). Beyond each edge vout goes on for that lag, the sampling (up to a clock) and the 3 ns to the register, so each edge is overshot by 6.5 to 20 mV and the band spans 33 to 60 mV, depending on where the crossing falls in the clock. The plan's own discrete-time model, with no lag at all, kept vout between 1.178 and 1.230 V, a band of 52 mV. A band of 40 mV at every corner therefore needs a preamplifier several times faster within the dz_current budget without losing its gain, or a different loop. The resistor loads are what make it slow: the kit's res_high_po model puts half of each resistor's area and sidewall capacitance on each end, about 33 fF on the output node for the 470 um load and 16 fF for the 235 um one, beside some 26 fF of the input pair's drains, so the time constant grows with the square of the load while the gain grows with the load. A load without a resistor (a diode-connected NMOS with a cross-coupled pair beside it, say) sets the time constant by the gain alone, about 3 ns at a gain of 4 and 6 ns at 8 from the pair's transconductance of about 38 uS at the same tail into the 30 fF or so that the pair's drains and the latch's inputs leave, and a narrower, longer pair of the same area would lower that further. These figures are estimates, not runs. That is a change of the comparator's topology, with its own review, and it has not been tried. The last trial is the best so far, and is kept as a record only, because it breaks the dead-zone comparators' own rows and the controller's timing. This stays open with the recovery, dc_accuracy and assist_quiet rows.
 
+The real-number model (`doc/model.md`), fitted at each corner, was then run with its dead-zone lag
+set by hand, its other parameters as fitted, on the transient bench's stimulus (a scratch script
+around `model/run.py`, not part of the project):
+
+| Dead-zone lag | tt band, recovery | ss band, recovery | ff band, recovery |
+|---|---|---|---|
+| as fitted (23.6, 26.3, 20.0 ns) | 95.7 mV, not settled | 112.4 mV, not settled | 128.3 mV, not settled |
+| 8 ns | 77.6 mV, not settled | 27.8 mV, 1.76 us | 123.8 mV, not settled |
+| 4 ns | 44.6 mV, not settled | 25.9 mV, 2.45 us | 46.1 mV, not settled |
+| 2 ns | 18.1 mV, 2.50 us | 24.4 mV, 1.78 us | 46.1 mV, not settled |
+
+Even with a comparator ten times faster the model's band at ff stays at 46.1 mV: a unit of 115 uA
+moves vout by 0.65 mV/ns into 178 pF, about 13 mV a clock, and the code's cycle of one unit either
+side of the balance spans the 20 mV dead zone and a clock's travel beyond each edge. Recovery stays
+above 1.5 us at every corner in the model, partly because the model's firing phase after the step
+lasts longer than the transistors' (its assist comparator fires again no faster than the first time).
+By this model a faster dead-zone comparator alone cannot meet the 40 mV band at ff with one-unit
+steps at 50 MHz.
+
 ## iq bench: the replay window read as outside the run
 The controller's replay ran from 2.1 to 3.0 us of the whole-circuit run, and its window ended at 3e-6 - 2.1e-6, which in floating point lies just beyond the 0.9 us at which the replay stopped, so every iq run failed with "window lies outside the run" (seen in the first `signoff sim` of this round, before any circuit change). The replay now runs 10 ns past the window.
 
@@ -208,3 +227,6 @@ The first model scheduled each change of the assist comparator with its own dela
 
 ## Trim bench: the armed trip read from a dc sweep
 The trim bench found the armed threshold with a dc sweep of the forced vout within 5 mV of the test-mode trip. Below the threshold the armed comparator turns the assist switch on and off every few nanoseconds, so there is no fired operating point, and the first fired point of a sweep depended on how far the sweep went. For one mismatch sample at tt and 85 C the sweep read 1.1544 V with its own window and 1.15115 V when swept further, while a slow ramp put the trip at 1.1556 V (found while the model bench's threshold-spread runs were built). The bench read up to 4.5 mV low, and runs that gave no value (samples 17, 23 and 28 at tt and 85 C) came from this method, not from the comparator. The armed trip is now read from a fall of vout at 0.5 mV/us from 15 mV above the expected trip to 10 mV below it, with a latch in the bench that lifts vout 40 mV once flag rises, and the fixture arms after its operating point. trim_mode_shift fell from 3.88 to 0.53 mV at tt and 85 C and every tt run gave a value (signoff sim trim at every corner; its 180 runs took 11 minutes on 8 cores).
+
+## make model: the long sequences failed on relative paths
+The first `make model` fitted the model at every corner and then failed in its sequence step, because `model/run.py` passed a relative path to vvp while running it in the run folder. The paths are now made absolute, and the sequences were run again on the same fits.
