@@ -76,7 +76,8 @@ def main():
 
     for name, scale, unit in [("c_out_f", 1e12, "pf"), ("unit_sat_a", 1e6, "ua"), ("aps_sat_a", 1e3, "ma"),
                               ("dz_lag_s", 1e9, "ns"), ("dz_delay_s", 1e9, "ns"), ("ast_fire_s", 1e9, "ns"),
-                              ("ast_release_s", 1e9, "ns"), ("ast_mid_v", 1e3, "mv"), ("ast_step_v", 1e3, "mv")]:
+                              ("ast_release_s", 1e9, "ns"), ("ast_refire_s", 1e9, "ns"), ("ast_mid_v", 1e3, "mv"),
+                              ("ast_step_v", 1e3, "mv")]:
         print(f"{name.rsplit('_', 1)[0]}_{unit} = {parameters[name] * scale:.4g}")
 
 

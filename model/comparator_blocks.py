@@ -521,6 +521,25 @@ rfire fired 0 100k"""
         return {"release_time_s": wave["time"], "release_vout_v": wave["vout"], "release_gate_v": wave["gate"],
                 "release_supply_v": np.array([supply])}
 
+    def assist_refire(self):
+        """The release fixture, with vout turning down again at 20 mV/ns once it has risen to 1.25 V."""
+        fixture = bench_fixture(self.run, "assist_release")
+        ramp = ("bramp 0 vx i = (time > 2.2u) ? ((v(s) > 0.5) ? ((v(vx) < 1.3) ? 45e-3 : 0) : -20e-3) : 0")
+        if ramp not in fixture:
+            self.run.fail("bench/assist_release.sp no longer has the ramp that the refire run rewrites")
+        turn = ("bu 0 u i = ((v(s) > 0.5) && (v(vx) > 1.25)) ? 1e-2*(1.0 - v(u)) : 0\ncu u 0 1p\nru u 0 1e12\n"
+                "bramp 0 vx i = (time > 2.2u) ? ((v(s) > 0.5) ? ((v(u) > 0.5) ? ((v(vx) > 1.0) ? -20e-3 : 0) "
+                ": 45e-3) : -20e-3) : 0")
+        name = "comp_ast_refire"
+        control = "save v(vout) v(xcore.aps_g) v(vin)\ntran 0.05n 2.4u\nwrdata {0}.dat v(vout) v(xcore.aps_g) v(vin)"
+        wave = self.simulate(name, deck(self.run, "assist firing again after a release", self.run.header,
+                                        fixture.replace(ramp, turn), control.format(name)),
+                             ["time", "vout", "gate", "vin"])
+        keep = wave["time"] >= 2.19e-6
+        supply = float(np.interp(2.19e-6, wave["time"], wave["vin"]))
+        return {"refire_time_s": wave["time"][keep], "refire_vout_v": wave["vout"][keep],
+                "refire_gate_v": wave["gate"][keep], "refire_supply_v": np.array([supply])}
+
 
 def measure(run, jobs):
     job = Job(run)
@@ -531,10 +550,11 @@ def measure(run, jobs):
         lag = pool.submit(job.dead_zone_lag)
         fire = pool.submit(job.assist_fire)
         release = pool.submit(job.assist_release)
+        refire = pool.submit(job.assist_refire)
         codes = [pool.submit(job.code_trip, code) for code in TRIP_CODES]
         samples = [pool.submit(job.spread_sample, seed) for seed in SPREAD_SEEDS]
         ladder = pool.submit(job.ladder)
-        for future in (chain, lag, fire, release, ladder):
+        for future in (chain, lag, fire, release, refire, ladder):
             data.update(future.result())
         data["ast_codes"] = np.array(TRIP_CODES, float)
         data["ast_trips_v"] = np.array([future.result() for future in codes])
@@ -637,6 +657,23 @@ def crossing_delay(time, vout, gate, threshold, gate_level, vout_rising, gate_ri
     return stop - start
 
 
+def refire_delay(time, vout, gate, threshold, supply):
+    """Second firing: from vout's second fall through threshold to the gate's next fall through half the
+    supply, and the time from the gate's release (0.9 of the supply) to that second fall."""
+    first = first_crossing(time, vout, threshold, False)
+    rise = None if first is None else first_crossing(time, vout, threshold, True, first)
+    second = None if rise is None else first_crossing(time, vout, threshold, False, rise)
+    if second is None:
+        raise ValueError(f"vout does not fall, rise and fall again through {threshold:.4f} V")
+    release = first_crossing(time, gate, 0.9 * supply, True, rise)
+    if release is None or release > second:
+        raise ValueError("the APS gate was not released before vout fell again")
+    stop = first_crossing(time, gate, 0.5 * supply, False, second)
+    if stop is None:
+        raise ValueError("the APS gate does not fall again after vout's second fall")
+    return stop - second, second - release
+
+
 def spread_statistics(test27, armed_m40, armed_85):
     """Mean and covariance of (test27 - 1.150, armed_m40 - test27, armed_85 - test27) over complete samples,
     the sigma of test27 and the number of those samples."""
@@ -705,6 +742,15 @@ def fit(data):
             raise ValueError(f"{kind}_time_s is not in time order")
         delay = crossing_delay(time, *wave, mid, fraction * supply, rising, rising)
         parameters[f"ast_{kind}_s"] = plausible(f"ast_{kind}_s", delay, 0.0, 50e-9)
+
+    time = require(data, "refire_time_s", minimum=2)
+    vout, gate = (require(data, f"refire_{key}", len(time)) for key in ("vout_v", "gate_v"))
+    supply = plausible("refire_supply_v", require(data, "refire_supply_v", 1)[0], 1.2, 2.2)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("refire_time_s is not in time order")
+    delay, gap = refire_delay(time, vout, gate, mid, supply)
+    parameters["ast_refire_s"] = plausible("ast_refire_s", delay, 0.0, 50e-9)
+    parameters["ast_refire_gap_s"] = gap
 
     test27 = require(data, "spread_test27_v", allow_nan=True)
     armed = [require(data, key, len(test27), allow_nan=True) for key in ("spread_armed_m40_v", "spread_armed_85_v")]

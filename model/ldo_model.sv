@@ -32,9 +32,9 @@ module ldo_model #(
   real ss_delay_s, ss_tau_s, ss_slew_v_per_s, ss_knee_v;
   real ladder_r_ohm;
   real dz_hi_v, dz_lo_v, dz_lag_s, dz_delay_s;
-  real ast_mid_v, ast_step_v, ast_fire_s, ast_release_s;
+  real ast_mid_v, ast_step_v, ast_fire_s, ast_release_s, ast_refire_s;
 
-  localparam int PARAMETERS = 24;
+  localparam int PARAMETERS = 25;
   bit [PARAMETERS-1:0] given;
 
   // names are read into a vector, which Icarus compares with string literals reliably
@@ -64,6 +64,7 @@ module ldo_model #(
       "ast_fire_s":       begin ast_fire_s = value;       given[21] = 1; end
       "ast_release_s":    begin ast_release_s = value;    given[22] = 1; end
       "ss_knee_v":        begin ss_knee_v = value;        given[23] = 1; end
+      "ast_refire_s":     begin ast_refire_s = value;     given[24] = 1; end
       default: $fatal(1, "ldo_model: unknown parameter %s", name);
     endcase
   endtask
@@ -152,9 +153,12 @@ module ldo_model #(
   // assist comparator and switch
   real threshold;
   // The output is inertial: a crossing shorter than the delay it would start leaves no firing,
-  // and a release pending when vout falls again is dropped.
+  // and a release pending when vout falls again is dropped. The tail's boost stays on for some
+  // tens of nanoseconds after a release, so a fall within REFIRE_NS of it fires after the shorter
+  // ast_refire_s; that window is taken, not fitted.
+  localparam real REFIRE_NS = 20.0;
   logic falling_below, fired;
-  real change_at;
+  real change_at, released_at;
 
   assign threshold = (ast_mid_v - ast_step_v * (real'(trim) - 16.0)) * vref_ss / VREF;
 
@@ -179,6 +183,7 @@ module ldo_model #(
     t_en = 0.0;
     en_seen = 1'b0;
     change_at = 0.0;
+    released_at = -1.0e9;
     above = 1'b0;
     below = 1'b0;
     pair_up = 1'b0;
@@ -199,9 +204,14 @@ module ldo_model #(
       v_seen += (vout - v_seen) * STEP_NS * 1e-9 / dz_lag_s;
       if ((en && vout < threshold) != falling_below) begin
         falling_below = !falling_below;
-        change_at = $realtime + (falling_below ? ast_fire_s : ast_release_s) * 1e9;
+        if (!falling_below) change_at = $realtime + ast_release_s * 1e9;
+        else if ($realtime - released_at < REFIRE_NS) change_at = $realtime + ast_refire_s * 1e9;
+        else change_at = $realtime + ast_fire_s * 1e9;
       end
-      if (fired != falling_below && $realtime >= change_at) fired = falling_below;
+      if (fired != falling_below && $realtime >= change_at) begin
+        fired = falling_below;
+        if (!fired) released_at = $realtime;
+      end
 
       // vgl sits at vin while en is low, so no unit conducts
       unit_current = en ? source_current(unit_sat_a, unit_knee_v, unit_slope_per_v, headroom) : 0.0;

@@ -13,7 +13,7 @@ MODEL_PARAMETERS = ["c_out_f", "unit_sat_a", "unit_knee_v", "unit_slope_per_v", 
                     "pair_ratio", "unit_on_delay_s", "unit_off_delay_s", "aps_sat_a", "aps_knee_v",
                     "aps_slope_per_v", "ss_delay_s", "ss_tau_s", "ss_slew_v_per_s", "ss_knee_v", "ladder_r_ohm", "dz_hi_v",
                     "dz_lo_v", "dz_lag_s", "dz_delay_s", "ast_mid_v", "ast_step_v", "ast_fire_s",
-                    "ast_release_s"]
+                    "ast_release_s", "ast_refire_s"]
 
 
 class ModelError(RuntimeError):

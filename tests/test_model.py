@@ -14,6 +14,7 @@ TYPICAL = {
     "aps_sat_a": 9e-3, "aps_knee_v": 0.2, "aps_slope_per_v": 0.05, "ss_delay_s": 50e-9, "ss_tau_s": 55e-9,
     "ss_slew_v_per_s": 0.885e6, "ss_knee_v": 0.165, "ladder_r_ohm": 1.2e6, "dz_hi_v": 1.21, "dz_lo_v": 1.19, "dz_lag_s": 5e-9,
     "dz_delay_s": 2e-9, "ast_mid_v": 1.15, "ast_step_v": 1.5e-3, "ast_fire_s": 5e-9, "ast_release_s": 2e-9,
+    "ast_refire_s": 1.5e-9,
 }
 
 

@@ -311,6 +311,47 @@ def test_spread_statistics_drop_samples_without_a_value_and_need_eight():
         blocks.spread_statistics(test27, cold, hot)
 
 
+def refire_wave(release, refire):
+    """vout falls at 20 mV/ns from 1.2 V, rises at 45 mV/ns from 1.10 V to 1.25 V and falls again; the
+    gate falls 5 ns after the first crossing of 1.1512 V, rises release after the upward one and falls
+    refire after the second fall."""
+    time = np.arange(0, 40 * NS, 0.01 * NS)
+    turn_low = 5 * NS
+    turn_high = turn_low + 0.15 / 0.045e9
+    vout = np.where(time < turn_low, 1.2 - 0.02e9 * time,
+                    np.where(time < turn_high, 1.1 + 0.045e9 * (time - turn_low), 1.25 - 0.02e9 * (time - turn_high)))
+    first = (1.2 - 1.1512) / 0.02e9
+    rising = turn_low + (1.1512 - 1.1) / 0.045e9
+    second = turn_high + (1.25 - 1.1512) / 0.02e9
+    width = 0.05 * NS
+    gate = (sigmoid_step(time, first + 5 * NS, 1.8, 0.0)
+            + sigmoid_step(time, rising + release - width * math.log(9), 0.0, 1.8)
+            + sigmoid_step(time, second + refire, 1.8, 0.0) - 1.8)
+    return time, vout, gate
+
+
+def test_refire_delay_and_gap():
+    time, vout, gate = refire_wave(2.2 * NS, 1.5 * NS)
+    delay, gap = blocks.refire_delay(time, vout, gate, 1.1512, 1.8)
+    assert delay == pytest.approx(1.5 * NS, abs=0.02 * NS)
+    second = 5 * NS + 0.15 / 0.045e9 + (1.25 - 1.1512) / 0.02e9
+    rising = 5 * NS + (1.1512 - 1.1) / 0.045e9
+    assert gap == pytest.approx(second - rising - 2.2 * NS, abs=0.02 * NS)
+
+
+def test_refire_needs_a_release_before_the_second_fall():
+    time, vout, gate = refire_wave(2.2 * NS, 1.5 * NS)
+    gate = np.minimum(gate, 1.0)
+    with pytest.raises(ValueError, match="not released"):
+        blocks.refire_delay(time, vout, gate, 1.1512, 1.8)
+
+
+def test_refire_needs_a_second_fall():
+    time, vout, gate = refire_wave(2.2 * NS, 1.5 * NS)
+    with pytest.raises(ValueError, match="fall again"):
+        blocks.refire_delay(time, np.minimum(vout, 1.2) * 0 + 1.2, gate, 1.1512, 1.8)
+
+
 def synthetic_data():
     codes = np.array(blocks.TRIP_CODES, float)
     elapsed = np.arange(2, 200, 4) * NS
@@ -321,6 +362,7 @@ def synthetic_data():
     rising = 10 * NS + (1.1512 - 1.0) / 0.045e9
     # the sigmoid passes 0.9 of its swing ln(9) widths after its centre
     release_gate = sigmoid_step(release_time, rising + 2.2 * NS - 0.05 * NS * math.log(9), 0.0, 1.8)
+    refire_time, refire_vout, refire_gate = refire_wave(2.2 * NS, 1.5 * NS)
     test27, cold, hot = spread_samples()
     data = {
         "ladder_vout_v": [1.2], "ladder_current_a": [1.0e-6],
@@ -332,6 +374,8 @@ def synthetic_data():
         "fire_time_s": fire_time, "fire_vout_v": fire_vout, "fire_gate_v": fire_gate, "fire_supply_v": [1.8],
         "release_time_s": release_time, "release_vout_v": release_vout, "release_gate_v": release_gate,
         "release_supply_v": [1.8],
+        "refire_time_s": refire_time, "refire_vout_v": refire_vout, "refire_gate_v": refire_gate,
+        "refire_supply_v": [1.8],
         "spread_test27_v": test27, "spread_armed_m40_v": cold, "spread_armed_85_v": hot,
     }
     keys = ("dz_decide_side", "dz_decide_lead_s", "dz_decide_hit", "dz_decide_from_v", "dz_decide_to_v")
@@ -343,7 +387,7 @@ def test_fit_on_synthetic_blocks():
     parameters = blocks.fit(synthetic_data())
     expected = {"ladder_r_ohm": 1.2e6, "dz_lag_s": 20e-9, "dz_hi_v": 1.21095, "dz_lo_v": 1.18915,
                 "dz_delay_s": 1.4e-9, "ast_mid_v": 1.1512, "ast_step_v": 0.0015, "ast_step_error_mv": 0.0,
-                "ast_fire_s": 5e-9, "ast_release_s": 2.2e-9}
+                "ast_fire_s": 5e-9, "ast_release_s": 2.2e-9, "ast_refire_s": 1.5e-9}
     for name, value in expected.items():
         assert parameters[name] == pytest.approx(value, rel=1e-3, abs=1e-6 if name.endswith("_mv") else 1e-12), name
     assert parameters["dz_lag_decision_s"] == pytest.approx(20e-9, abs=2.2e-9)

@@ -33,7 +33,8 @@ The soft start, with t from en and vref = 0.6 V:
 The assist comparator compares vout with (ast_mid_v - ast_step_v (trim - 16)) vref_ss / 0.6 V. Its
 output is inertial: it rises ast_fire_s after vout falls through the threshold and falls
 ast_release_s after vout rises back through it, and a crossing shorter than the delay that it
-starts leaves no change. The APS conducts while the output is high, arm is set, test is low and en
+starts leaves no change. A fall within 20 ns of a release fires after ast_refire_s instead, because
+the boost part of the comparator's tail is still on then. The APS conducts while the output is high, arm is set, test is low and en
 is high. flag is the comparator's output while en is high.
 
 ## Parameters
@@ -55,6 +56,7 @@ through the header and netlist of its corner and fits each parameter:
 | dz_delay_s | falling clock edge to above or below, 5 mV of overdrive |
 | ast_mid_v, ast_step_v | test-mode trips at codes 0, 8, 16, 24 and 31 |
 | ast_fire_s, ast_release_s | the fixtures of the assist_delay and assist_release benches |
+| ast_refire_s | the assist_release fixture with vout turning down again at 20 mV/ns from 1.25 V, about 5 ns after the release |
 | spread_mean_*, spread_cov_* | 12 mismatch samples (seeds 101 to 112): test-mode trip at 27 C and 1.8 V, armed trips at -40 and 85 C |
 
 The bench writes `params.txt` (what the SystemVerilog model reads) and `fit.json` (every parameter,
@@ -121,10 +123,10 @@ figure that the load sees.
 - The dead-zone comparators' input lag is first order. The transistors' response has a dead time
   of 3 to 4 ns and a faster tail, and a decision test gives a time constant 17 to 19 % longer than
   the fit (28.2 ns at tt), so the model decides about 3 ns early on steps near an edge.
-- The assist comparator fires after a fixed delay, measured on its first firing from rest. In the
-  circuit the boost part of its tail stays on for some tens of nanoseconds after a firing, so it fires
-  again faster. After a step the model's APS therefore relaxes between about 1.05 and 1.22 V, against
-  1.13 to 1.17 V in the transistor run at tt, and the model's firing phase lasts longer.
+- The assist comparator fires after one of two fixed delays, from rest or again within 20 ns of a
+  release; the 20 ns window is taken from the boost's time constant, not fitted. The model switches
+  the APS fully on and off at each firing, and after a step it relaxes between about 1.09 and 1.22 V,
+  against 1.13 to 1.17 V in the transistor run at tt, so its firing phase lasts longer.
 - The assist comparator fires as soon as vout falls below its threshold after en, while in the circuit
   its tail bias is held until the soft start ends; the model's APS can fire during wake-up once armed.
 - The APS current is fitted over the headroom that its block run reaches (0.74 to 1.0 V at tt, 0.51 to
