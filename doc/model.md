@@ -72,29 +72,30 @@ threshold gives, and prints trim_yield_pct, the share whose armed threshold lies
 
 ## Results
 
-The figures below are from `make model` on commit e0c6dae with `model/run.py` made to take absolute
-paths (the target's sequence step failed on relative ones, `doc/failures.md`), on 2026-12-23: the model
-bench at each corner, then `python3 -m model.sequences build/model` for the long sequences. The
-transistor figures beside them are from the transient bench on schematics (`.ci/run` on 057888a),
-whose runs count as void because vout had not settled at their end.
+The figures below are from `make model` on commit 310476b (2026-12-23): the model bench at each
+corner, then the long sequences on each corner's fit. The transistor figures beside them are from the
+transient bench on schematics (`.ci/run` on 057888a), whose runs count as void because vout had not
+settled at their end.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Undershoot, model | 165.3 mV | 165.7 mV | 145.4 mV |
+| Undershoot, model | 163.3 mV | 165.5 mV | 145.4 mV |
 | Undershoot printed by the transistor runs | 160.9 mV | 174.1 mV | 139.8 mV |
-| Model against transistors | +2.7 % | -4.8 % | +4.0 % |
-| Overshoot after the step, model | 88.7 mV | 69.0 mV | 59.0 mV |
+| Model against transistors | +1.5 % | -4.9 % | +4.0 % |
+| Overshoot after the step, model | 67.0 mV | 69.0 mV | 56.1 mV |
 | Wake-up, model | 1.08 us | 1.21 us | 1.69 us |
-| Band of the last 500 ns at 4 mA, model | 95.7 mV | 112.4 mV | 128.3 mV |
-| Assist firings after the step, model | 44 | 36 | 156 |
+| Band of the last 500 ns at 4 mA, model | 95.7 mV | 125.8 mV | 116.1 mV |
+| Assist firings after the step, model | 48 | 39 | 201 |
 | Recovery, model | not settled | not settled | not settled |
 | Trim yield within 3 mV at -40 and 85 C, of 1000 draws | 93.4 % | 49.8 % | 0.3 % |
 | Draws whose offset exceeds the trim range | 26 | 31 | 27 |
 | Untrimmed threshold sigma at vout, 12 samples | 10.5 mV | 10.8 mV | 10.3 mV |
 | Dead-zone lag, fitted | 23.6 ns | 26.3 ns | 20.0 ns |
+| Assist delay from rest, and again 5 ns after a release | 5.2, 3.7 ns | 5.8, 4.8 ns | 4.2, 2.5 ns |
+| APS current, fitted saturation | 8.25 mA | 7.39 mA | 8.79 mA |
 
 Like the transistors, the model does not settle after the step: the code swings about the 4 mA
-balance with a band of 96 to 128 mV and the assist fires at the lows. The model's swing is narrower
+balance with a band of 96 to 126 mV and the assist fires at the lows. The model's swing is narrower
 than the transistors' (151 to 164 mV). Its trim yield follows the trim bench: the armed threshold at
 ff and 85 C lies 6.6 mV on average above the test-mode threshold at 27 C, so almost no draw stays
 within 3 mV at ff, and at ss and -40 C the drift of about 3 mV leaves half of the draws outside.
@@ -103,20 +104,27 @@ The long sequences ran 102 us of steps (29 steps, seed 7) at each corner:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lowest vout after a rising step | 1.047 V | 1.043 V | 1.067 V |
-| Highest vout after a release | 1.799 V | 1.499 V | 1.949 V |
-| Releases after which vout was not back within 1.2 V +/- 24 mV by the end of the dwell (of 14) | 14 | 8 | 14 |
+| Lowest vout after a rising step | 1.048 V | 1.042 V | 1.069 V |
+| Highest vout after a release | 1.799 V | 1.499 V | 1.948 V |
+| Releases after which vout was not back within 1.2 V +/- 24 mV by the end of the dwell (of 14) | 14 | 9 | 14 |
 | Longest recovery from a release that did recover | | 3.7 us | |
 | Dwells whose last 500 ns missed the 40 mV band (of 29) | 29 | 25 | 29 |
-| Assist firings later than 1 us after a step | 325 | 98 | 1339 |
+| Assist firings later than 1 us after a step | 326 | 101 | 2609 |
 
 At a release from 4 mA to 20 uA the surplus units lift vout to vin within tens of nanoseconds,
 because the register can only turn one unit off a clock, and vout then falls at 20 uA into the output
 capacitor, about 0.1 mV/ns, so it takes 3 to 6 us to come back. No row of the specification limits the
 release; the specification leaves an overshoot assist to later work. The largest undershoot of a
-rising step, measured from the mean before it, reaches 605, 333 and 699 mV because the step often
+rising step, measured from the mean before it, reaches 598, 339 and 674 mV because the step often
 comes while vout is still high from the release before; the lowest vout after a rising step is the
 figure that the load sees.
+
+The planted fault aps_cascode_fingers (`tests/faults/aps_cascode_fingers.patch`) was applied to a
+clone of commit 5bb4775 and the model bench run at tt on it (`signoff sim signoff/ldo.toml model
+--corner tt`). The fitted APS current fell from 8.25 to 4.38 mA, the band at 4 mA after the step widened
+from 95.7 to 157 mV and the overshoot rose from 88.7 to 98.7 mV. The undershoot moved only from
+165.3 to 163.7 mV, because it is set by the comparator's delay before the APS turns on, and the weaker
+APS still carries the 4 mA.
 
 ## Limits of the model
 
@@ -126,7 +134,10 @@ figure that the load sees.
 - The assist comparator fires after one of two fixed delays, from rest or again within 20 ns of a
   release; the 20 ns window is taken from the boost's time constant, not fitted. The model switches
   the APS fully on and off at each firing, and after a step it relaxes between about 1.09 and 1.22 V,
-  against 1.13 to 1.17 V in the transistor run at tt, so its firing phase lasts longer.
+  against 1.13 to 1.17 V in the transistor run at tt, so its firing phase lasts longer. At ff, where
+  the second firing comes 2.5 ns after the fall, the model's APS goes on relaxing between about 1.14
+  and 1.25 V to the end of the run (201 firings), while in the transistor run the relaxation stops
+  after about 0.4 us and the assist then fires in bursts at the lows of the loop's swing.
 - The assist comparator fires as soon as vout falls below its threshold after en, while in the circuit
   its tail bias is held until the soft start ends; the model's APS can fire during wake-up once armed.
 - The APS current is fitted over the headroom that its block run reaches (0.74 to 1.0 V at tt, 0.51 to
