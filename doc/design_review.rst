@@ -130,7 +130,10 @@ comparator, from the ``signoff run`` of ``.ci/run`` on a clean clone of commit a
      - The trim was chosen and judged in test mode.
      - high
      - Code chosen in test mode, threshold measured armed with test low.
-     - trim bench as described; own row trim_mode_shift at tt over 30 samples (0.13 mV or less on nominal devices at every corner, up to 3.4 mV in the tt samples, pending).
+     - trim bench as described, with the armed trip read on a slow ramp since the dc sweep was found
+       to read up to 4.5 mV low (``doc/failures.md``); own row trim_mode_shift at tt over 30 samples:
+       up to 0.95 mV at -40 C and 0.53 mV at 85 C, 6 of 60 runs above 0.5 mV (``.ci/run`` on
+       310476b; pending).
    * - DR-17
      - The dead-zone comparators chatter, and dz_offset recorded the chatter.
      - high
@@ -167,7 +170,9 @@ comparator, from the ``signoff run`` of ``.ci/run`` on a clean clone of commit a
      - The APS at 12 mA could not meet the overshoot row at ff.
      - high
      - APS cascode of 79 unit fingers.
-     - aps_current (own row, 6 to 10.5 mA): 8.13, 6.07 and 9.12 mA at tt, ss and ff (met).
+     - aps_current (own row, 6 to 10.5 mA), averaged while the APS gate is held low: 8.13, 7.52 and
+       9.12 mA at tt, ss and ff (met, ``.ci/run`` on 310476b); the gate is held for 79 % of the window
+       at ss and switches for the rest (assist_hold, AR-1).
    * - DR-24
      - recovery_us could never read above 1.5 us.
      - high
@@ -248,8 +253,8 @@ each:
        so the comparator is biased differently while firing in operation than in test mode, where the
        chatter of AR-1 cannot be seen.
      - fail, open
-     - own row trim_mode_shift at tt over 30 samples (0.5 mV); missed, up to 3.4 mV (pending
-       ``ldo:spec:trim_mode_shift``).
+     - own row trim_mode_shift at tt over 30 samples (0.5 mV); missed, up to 0.95 mV with the armed
+       trip read on a slow ramp (``.ci/run`` on 310476b; pending ``ldo:spec:trim_mode_shift``).
    * - AR-7
      - A fast fall to 1.16 V fires the APS for 5 ns at tt and pulses at ss, because the divider's fast
        ratio is not matched to its dc ratio with the larger input pair.

@@ -21,14 +21,14 @@ and III).
 
 ## Results
 
-The figures below are from the `.ci/run` on a clean clone of commit 8e0c8e7 (2026-12-23, 8 cores),
-which ends with SIGNOFF PASS for the drawn core (`signoff/assist_core.toml`) and SIGNOFF OPEN for the
-macro (`signoff/ldo.toml`): every item that fails there is listed in `signoff/pending`. The whole-circuit
-and block figures are from schematics (kit devices with junction areas and estimated wire loads), with
-the controller co-simulated; only the core_fire row is on the extracted core. The transient and steady
-figures equal those of the first `.ci/run` of this round on commit 057888a, whose circuits are the same.
-Corners: tt at 1.8 V and 27 C; ss at 1.5 V and -40 C with high resistors and capacitors (223 pF of
-output capacitance); ff at 1.95 V and 85 C with low ones (178 pF).
+The figures below are from the `.ci/run` on a clean clone of commit 310476b (2026-12-23, 8 cores,
+1403 s), which ends with SIGNOFF PASS for the drawn core (`signoff/assist_core.toml`) and SIGNOFF OPEN
+for the macro (`signoff/ldo.toml`): every item that fails there is listed in `signoff/pending`, and the
+three planted faults of the macro and the one of the core are each caught. The whole-circuit and block
+figures are from schematics (kit devices with junction areas and estimated wire loads), with the
+controller co-simulated; only the core_fire row is on the extracted core, and the model rows are from
+the real-number model (`doc/model.md`). Corners: tt at 1.8 V and 27 C; ss at 1.5 V and -40 C with high
+resistors and capacitors (224 pF of output capacitance); ff at 1.95 V and 85 C with low ones (178 pF).
 
 After the step the APS relaxes around 1.150 V as a train of short firings for about 0.4 us while the
 code climbs, and then lets go. The loop does not settle at 4 mA: vout swings between about 1.13 and
@@ -38,8 +38,10 @@ figures counts; the figures that those runs printed are given in brackets. The s
 loop's delay against its one-unit proportional pair. Eight recorded trials (`doc/failures.md`) cut the
 delay and enlarged the pair. The best settled into steady code cycles of 48.9, 56.3 and 68.9 mV at tt, ss
 and ff and met the mean DC error and the quiet assist at every corner, but it broke the dead-zone
-comparators' own rows and the controller's setup timing, so it was not kept. The preamplifier's
-remaining lag and the sampling leave a band of 33 to 60 mV at ff by analysis, against 40 mV.
+comparators' own rows and the controller's setup timing, so it was not kept. The real-number model,
+fitted at each corner, shows the same swing, and with its dead-zone lag cut from 20 ns to 2 ns it still
+leaves a band of 46 mV at ff, a unit's travel of about 13 mV a clock beyond each edge of the 20 mV dead
+zone.
 
 | Row | Limit | tt | ss | ff | Kind | State |
 |---|---|---|---|---|---|---|
@@ -51,25 +53,28 @@ remaining lag and the sampling leave a band of 33 to 60 mV at ff by analysis, ag
 | Assist firings under steady 20 uA and 4 mA, 1.5 / 1.95 V | 0 | 0 / 14 | 3 / 9 | 0 / 35 | schematic | open |
 | Phase margin of the drive_bias loop | 60 deg | 77.3 deg | 80.3 deg | 77.9 deg | schematic | met |
 | Quiescent current of the assist path, and of the macro beyond 20 uA | 3 uA, 80 uA at tt | 2.19 uA, 55.2 uA | | | schematic | met |
-| Assist threshold after trim, 30 samples at -40 and 85 C | 4 mV | 3.38 mV, no value in 3 of 60 runs | 4.53 mV | 10.94 mV, no value in 3 of 60 runs | schematic | open: drift, spread and six runs without a value |
-| Armed trip against the test-mode trip, 30 samples at tt (own row) | 0.5 mV | 0.88 mV at -40 C, 3.88 mV at 85 C, 3 runs without a value | | | schematic | open (AR-6) |
-| Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus | met |
+| Assist threshold after trim, 30 samples at -40 / 85 C | 4 mV | 2.72 / 3.38 mV | 4.24 / 1.42 mV | 5.77 / 10.99 mV, no value for sample 26 | schematic | open: drift, spread |
+| Armed trip against the test-mode trip, 30 samples at tt (own row) | 0.5 mV | 0.95 mV at -40 C, 0.53 mV at 85 C | | | schematic | open (AR-6) |
+| Model undershoot at tt, and its agreement with the transistors | 15 % | 163.3 mV, 1.5 % above the 160.9 mV printed | | | model | open: the transistor run is void |
+| Model draws within 3 mV after trim, of 1000 (stretch) | 99 % | 93.4 % | | | model | not met, stretch |
+| Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus | met; the closed-loop bench lists 3 misses of the loop itself |
 | Controller flow: setup and hold slack at the slow and fast Liberty corners, 5 % derate; violations | 0 ns, 0 ns, 0 | 0.41 ns, 0.11 ns, 0 | | | routed | met |
 | Dead-zone edges, 30 samples at tt, one transition each | 1 | 1 in every sample; sigma 3.1 and 4.2 mV | | | schematic | met (the sigma is a stretch row) |
-| Disabled macro's supply current (own row) | 2 uA | 0.38 uA | 0.29 uA | 1.36 uA | schematic | met (`signoff sim ... disabled` on 8e0c8e7) |
+| Disabled macro's supply current (own row) | 2 uA | 0.38 uA | 0.29 uA | 1.36 uA | schematic | met |
 | Assist core alone, flag after vout crosses 1.150 V (own row) | 25 ns | 12.5 ns | 15.7 ns | 8.7 ns | extracted | met; the schematics give 4.9, 5.8 and 3.3 ns |
-| Model undershoot within 15 % of the transistors | 15 % | | | | model | not built |
 
 The mean DC error and the firings list 1.5 V and 1.95 V. The trimmed threshold is the largest error over
 the runs that gave a value, from the trim bench's run logs. The undershoot row counts on the extracted
-core, which the whole-circuit benches do not use yet.
+core, which the whole-circuit benches do not use yet. The closed-loop controller bench counts the
+model's loop not settling after the step, its firings under a steady 4 mA and its mean code at 1 mA as
+misses of the loop, apart from the controller's failures.
 
 ![transient bench at tt](doc/transient_tt.png)
 ![transient bench at ss](doc/transient_ss.png)
 ![transient bench at ff](doc/transient_ff.png)
 
 The three pictures are generated by `doc/plot_transient.py` from the transient bench's wrdata files of
-the `.ci/run` on 057888a. The script needs matplotlib, which CI does not use or install.
+the `.ci/run` on 310476b. The script needs matplotlib, which CI does not use or install.
 
 ### Block figures the plan depends on
 
@@ -80,7 +85,7 @@ the `.ci/run` on 057888a. The script needs matplotlib, which CI does not use or 
 | Quarter-width unit current | a quarter of the unit | 25.7 uA | 23.5 uA | 28.7 uA |
 | drive_bias supply current | 30 uA at tt (own row) | 26.9 uA | 21.2 uA | 32.6 uA |
 | vgl settled after en | 300 ns | 72 ns | 135 ns | 49 ns |
-| APS current, vout held at 1.10 V | 6 to 10.5 mA | 8.13 mA | 6.07 mA | 9.12 mA |
+| APS current, vout held at 1.10 V, averaged while the gate is held low | 6 to 10.5 mA | 8.13 mA | 7.52 mA (gate held 79 % of the window) | 9.12 mA |
 | Assist delay, vout crossing 1.150 V on a 20 mV/ns ramp through the ladder, to the comparator output | 2 ns | 4.81 ns | 5.47 ns | 3.35 ns |
 | APS release, vout rising back through 1.150 V at 45 mV/ns, to the APS gate within 10 % of vin | 3 ns | 2.26 ns | 1.35 ns | 2.51 ns |
 | Assist path quiescent current (vina), block bench | 3 uA at tt | 2.20 uA | 1.40 uA | 3.65 uA |
@@ -102,12 +107,12 @@ own rows. These are open items in `signoff/pending`.
 
 ### Run time
 
-The `.ci/run` on 8e0c8e7 took WALL_B s on 8 cores. The first of this round, on 057888a, took 4092 s;
-it failed only the planted logic fault, whose bench exited non-zero on its own failures (fixed in
-8e0c8e7, `doc/failures.md`). The largest shares are the trim bench's 180 runs (1.5 to 2 minutes each
-with eight at once) and the whole-circuit transient and steady runs (8 to 12 minutes each). This is over
-the 30 minutes that the plan aims at. The flow adds about 2 minutes and the drawn core's configuration
-about 2 minutes.
+The `.ci/run` on 310476b took 1403 s on 8 cores, within the 30 minutes that the plan aims at. The
+trim bench's 180 runs, which had taken 1.5 to 2 minutes each with a dc sweep for the armed trip, now
+read the armed trip on a slow ramp in a few seconds (`doc/failures.md`), and the whole-circuit transient
+and steady runs (8 to 12 minutes each) are the largest share. The model bench takes about 7 minutes at
+tt, the flow about 2 minutes and the drawn core's configuration about 2 minutes. After that run only
+documents, their pictures and the reasons in `signoff/pending` changed.
 
 ## Use
 

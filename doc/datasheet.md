@@ -47,6 +47,15 @@ turns off within 3 ns of vout rising back through the threshold, so after a step
 
 en must be low while vin ramps, and the load must stay within 20 uA to 4 mA once en is high.
 
+## Real-number model
+
+`model/ldo_model.sv` is a real-number SystemVerilog model of the macro for system simulation. It
+contains the controller's RTL unchanged and models the units, the proportional pair, the APS, the
+dead-zone and assist comparators, the soft start, the ladder and the output capacitor by equations
+whose parameters the model bench fits from block runs at each corner (`doc/model.md`). It reads its
+parameters from a file given by `+params=FILE`; `model/params_tt.txt` holds the typical fit. At tt
+its undershoot for the 2 ns step is 163.3 mV, against 160.9 mV printed by the transistor run.
+
 ## Trim procedure
 
 The assist threshold is trimmed once on the tester, in test mode at 27 C and 1.8 V.
@@ -66,11 +75,11 @@ garbled file, and names the fault. It picks the first code at which flag reads 0
 
 ## Characteristics
 
-Figures are at tt (1.8 V, 27 C), ss (1.5 V, -40 C, high resistors and capacitors, 223 pF) and ff
+Figures are at tt (1.8 V, 27 C), ss (1.5 V, -40 C, high resistors and capacitors, 224 pF) and ff
 (1.95 V, 85 C, low resistors and capacitors, 178 pF), from the `.ci/run` on a clean clone of commit
-8e0c8e7 unless another run is named. Kind says whether a figure comes from schematics, from the
-extracted core, from a logic simulation or from the routed controller. Every row not met is listed in
-`signoff/pending` of that commit with its reason.
+310476b unless another run is named. Kind says whether a figure comes from schematics, from the
+extracted core, from the real-number model, from a logic simulation or from the routed controller.
+Every row not met is listed in `signoff/pending` of that commit with its reason.
 
 | Row | Limit | tt | ss | ff | Kind | State |
 |---|---|---|---|---|---|---|
@@ -80,22 +89,26 @@ extracted core, from a logic simulation or from the routed controller. Every row
 | Assist firings under steady 20 uA and 4 mA, 1.5 / 1.95 V | 0 | 0 / 14 | 3 / 9 | 0 / 35 | schematic | not met |
 | Mean DC error, 20 uA to 4 mA, 1.5 / 1.95 V | 24 mV | 11.4 / 22.3 mV | 15.9 / 28.2 mV | 13.0 / 13.4 mV | schematic | not met at ss and 1.95 V |
 | Dead-zone edge offset, untrimmed, sigma of 30 samples (upper / lower) | reported | 3.1 / 4.2 mV | | | schematic | reported |
-| Assist threshold after trim, 30 samples at -40 and 85 C | 4 mV | 3.38 mV | 4.53 mV | 10.94 mV | schematic | not met, and 6 of 180 runs gave no value |
-| Assist threshold before trim, largest of the same samples | reported | 22.7 mV | 22.5 mV | 26.7 mV | schematic | reported |
+| Assist threshold after trim, 30 samples at -40 / 85 C | 4 mV | 2.72 / 3.38 mV | 4.24 / 1.42 mV | 5.77 / 10.99 mV | schematic | not met at ss and ff; sample 26 at ff gave no value |
+| Assist threshold before trim, largest of the same samples | reported | 22.4 mV | 21.7 mV | 26.5 mV | schematic | reported |
 | Quiescent current of the assist path | 3 uA at tt | 2.19 uA | | | schematic | met |
 | Quiescent current of the macro beyond a 20 uA load | 80 uA at tt | 55.2 uA | | | schematic | met |
 | Wake-up to within 2 % at 20 uA | 2 us | (1.03 us) | (1.68 us) | (1.04 us) | schematic | not met: void runs |
 | Phase margin of the unit-current bias loop | 60 deg | 77.3 deg | 80.3 deg | 77.9 deg | schematic | met |
-| Model undershoot, and agreement with the transistors | 15 % | | | | model | not built |
-| Model draws within 3 mV after trim, of 1000 (stretch) | 99 % | | | | model | not built |
+| Model undershoot | reported | 163.3 mV | (165.5 mV) | (145.4 mV) | model | reported; ss and ff from `make model` |
+| Model undershoot against the transistors' | 15 % | 1.5 % above the 160.9 mV printed | | | model | not judged: the transistor run is void |
+| Model draws within 3 mV after trim, of 1000 (stretch) | 99 % | 93.4 % | (49.8 %) | (0.3 %) | model | not met, stretch; ss and ff from `make model` |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus | met |
 | Controller setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | 0.41, 0.11 ns | | | routed | met |
 | Controller routing, DRC and antenna violations | 0 | 0 | | | routed | met |
 
-Figures in brackets were printed by runs that count as void, because vout had not settled at their end.
-The assist threshold after trim is the largest error over the runs that gave a value. The macro's own
-rows (unit current, APS current and release, dead-zone comparators, bias, disabled current and the drawn
-core) are in the README's results.
+Figures in brackets were printed by runs that count as void, because vout had not settled at their end,
+or, for the model at ss and ff, by `make model` on the same commit, where no row judges them. The assist
+threshold after trim is the largest error over the runs that gave a value. The macro's own rows (unit
+current, APS current and release, dead-zone comparators, bias, disabled current and the drawn core) are
+in the README's results. The closed-loop controller bench also lists three misses of the loop itself
+(no settling after the step, firings under a steady 4 mA, the mean code at 1 mA), which the regulator's
+rows above carry.
 
 ## Curves
 
@@ -118,11 +131,17 @@ The steady bench at tt and 1.5 V, in its 20 uA, 1 mA and 4 mA windows. At 20 uA 
 The tester's sweep at tt (`bench/sweep.csv`, written by `make sweep`), with the code that the trim
 procedure picks.
 
+![trimmed spread](trim_spread.png)
+
+The armed threshold of the trim bench's 30 mismatch samples at each corner and temperature, at the
+middle code and after trim with the code chosen at 27 C and 1.8 V. At ff and 85 C the threshold drifts
+up by about 6.6 mV on average from the trim temperature.
+
 ![assist core layout](assist_core.png)
 
 The drawn assist core: the driver, the comparator and the ladder side by side, 176,200 um2, DRC and LVS
 clean in `signoff/assist_core.toml`.
 
-The pictures are made by `doc/plot_transient.py`, `doc/plot_steady.py`, `doc/plot_trim.py` and
-`doc/plot_layout.py` from the runs named above (the `.ci/run` on 057888a for the load step and the
-steady windows, whose circuits are those of 8e0c8e7). No trimmed-spread curve is drawn yet.
+The pictures are made by `doc/plot_transient.py`, `doc/plot_steady.py`, `doc/plot_trim.py`,
+`doc/plot_trim_spread.py` and `doc/plot_layout.py` from the runs named above (the `.ci/run` on 310476b
+for the load step, the steady windows and the trimmed spread).
