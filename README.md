@@ -173,8 +173,9 @@ assist comparator fires the APS, a full-swing switch in series with a cascode wh
 that its current is a fixed number of unit currents. The flag sets an asynchronous latch in the
 controller, which then shifts two units a clock, and holds off down-steps for two clocks after it.
 
-At enable, drive_bias settles vgl while the soft start holds vref_ss at zero for about 200 ns, then
-vref_ss rises through a two-pole RC, so that the loop, which adds one unit a clock, tracks the target
+At enable, drive_bias settles vgl while the soft start holds vref_ss at zero for 50 to 85 ns, then
+vref_ss slews up at about 0.9 V/us through a follower and an RC and eases onto vref (the model bench's
+fit, `doc/model.md`), so that the loop, which adds one unit a clock, tracks the target
 from code zero. The controller arms the APS at the first entry into the dead zone after the loop has been
 below it, and the driver ignores a flag that has not been seen low since arming. Nothing that biases the
 assist comparator depends on arm or test, so test mode biases it exactly as operation does.
