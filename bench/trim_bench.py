@@ -122,9 +122,9 @@ def test_mode_trips(run, codes):
     return read_trips(run, "test_mode", deck, codes)
 
 
-def armed_trip(run, name, code, centre):
-    """Trip of vout, falling, armed and with test low, on a slow ramp from 15 mV above an expected
-    trip to 10 mV below it.
+def armed_ramp(root, vdd, code, centre):
+    """Fixture for the armed trip of vout, falling, with test low: a slow ramp from 15 mV above an
+    expected trip to 10 mV below it. Returns the circuit lines and the ramp's end time.
 
     Below the threshold the armed comparator turns the assist switch on and off every few
     nanoseconds, so there is no fired operating point, and the first fired point of a dc sweep moved
@@ -134,18 +134,26 @@ def armed_trip(run, name, code, centre):
     arms after its operating point, as the controller arms after en, because the operating point with
     the switch armed failed the first time step in some mismatch samples."""
     arm = f"pwl(0 0 {ARMED_ARM_S * 1e9:.1f}n 0 {ARMED_ARM_S * 1e9 + 0.1:.1f}n {{vdd}})"
-    fixture = FIXTURE.format(root=run.root, test=0, arm=arm)
     top, bottom = centre + ARMED_ABOVE_V, centre - ARMED_BELOW_V
     stop = ARMED_HOLD_S + (top - bottom) / ARMED_RATE_V_PER_S
-    # fired integrates flag and then holds itself through the square term; it is clamped and smooth
-    # in node voltages, because a condition on v(flag) was set by an unconverged iteration
-    deck = [f"trim threshold, armed\n{run.header}\n{run.netlist}\n{fixture}",
-            f"vramp ramp 0 pwl(0 {top:.6f} {ARMED_HOLD_S * 1e6:.3f}u {top:.6f} {stop * 1e6:.3f}u {bottom:.6f})",
-            f"bforce vout 0 v = v(ramp) + {ARMED_LIFT_V} * min(max(v(fired), 0), 1)",
-            f"bfire 0 fired i = ((time > 0) ? 1e-4 : 0) * max(1.0 - v(fired), 0) * "
-            f"(max(v(flag), 0) / {run.vdd} + 10 * v(fired) * v(fired))",
-            "cfire fired 0 1p", "rfire fired 0 100k"]
-    deck += [f"vtrim{bit} trim{bit} 0 {run.vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
+    # fired integrates flag and then holds itself through the square term; it is off for the
+    # operating point and clamped and smooth in node voltages, because a condition on v(flag) was
+    # set by an unconverged iteration
+    lines = [FIXTURE.format(root=root, test=0, arm=arm),
+             f"vramp ramp 0 pwl(0 {top:.6f} {ARMED_HOLD_S * 1e6:.3f}u {top:.6f} {stop * 1e6:.3f}u {bottom:.6f})",
+             f"bforce vout 0 v = v(ramp) + {ARMED_LIFT_V} * min(max(v(fired), 0), 1)",
+             f"bfire 0 fired i = ((time > 0) ? 1e-4 : 0) * max(1.0 - v(fired), 0) * "
+             f"(max(v(flag), 0) / {vdd} + 10 * v(fired) * v(fired))",
+             "cfire fired 0 1p", "rfire fired 0 100k"]
+    lines += [f"vtrim{bit} trim{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
+    return lines, stop
+
+
+def armed_trip(run, name, code, centre):
+    """Armed trip on the ramp of armed_ramp; the run fails if flag does not rise on the ramp."""
+    lines, stop = armed_ramp(run.root, run.vdd, code, centre)
+    top, bottom = centre + ARMED_ABOVE_V, centre - ARMED_BELOW_V
+    deck = [f"trim threshold, armed\n{run.header}\n{run.netlist}"] + lines
     deck += [".control", "save v(ramp) v(fired)", f"tran 20n {stop * 1e6:.3f}u",
              f"meas tran settled find v(fired) at={0.5 * ARMED_HOLD_S}",
              f"meas tran tfire when v(fired)=0.5 rise=1 td={0.5 * ARMED_HOLD_S}",

@@ -7,7 +7,8 @@ import warnings
 import numpy as np
 
 from bench.command import Inputs
-from bench.trim_bench import FIXTURE, MIDDLE_CODE, THRESHOLD_V, TRIM_TEMP, TRIM_VDD, header_at
+from bench.trim_bench import (ARMED_HOLD_S, FIXTURE, MIDDLE_CODE, THRESHOLD_V, TRIM_TEMP, TRIM_VDD, armed_ramp,
+                              header_at)
 
 CLOCK_PERIOD_S = 20e-9
 CLOCK_FIRST_FALL_S = 20.05e-9
@@ -34,12 +35,6 @@ DELAY_OVERDRIVE_V = 0.005
 DELAY_HOLD_S = 200e-9
 DELAY_SPACING_S = 240e-9
 
-ARMED_ABOVE_V = 0.015
-ARMED_BELOW_V = 0.010
-ARMED_HOLD_S = 2e-6
-ARMED_ARM_S = 0.5e-6
-ARMED_RATE_V_PER_S = 500.0
-ARMED_LIFT_V = 0.04
 
 
 class MeasureError(ValueError):
@@ -436,12 +431,9 @@ xladder vin 0 vout trim4 trim3 trim2 trim1 trim0 tap_hi tap_lo tap_ast ladder
         data.update(self.dead_zone_delays(hi_v, lo_v))
         return data
 
-    def threshold_deck(self, header, vdd, armed, code, source, control):
-        # the armed runs arm after their operating point, as the controller does after en, because the
-        # operating point with the APS armed failed the first time step in some mismatch samples
-        arm = f"pwl(0 0 {ARMED_ARM_S * 1e9:.1f}n 0 {ARMED_ARM_S * 1e9 + 0.1:.1f}n {{vdd}})" if armed else 0
-        fixture = FIXTURE.format(root=self.run.root, test=0 if armed else "{vdd}", arm=arm)
-        body = f"{fixture}\n{source}\n{trim_sources(code, vdd)}"
+    def test_mode_deck(self, header, vdd, code, control):
+        fixture = FIXTURE.format(root=self.run.root, test="{vdd}", arm=0)
+        body = f"{fixture}\nvforce vout 0 1.2\n{trim_sources(code, vdd)}"
         return deck(self.run, "assist threshold", header, body, "\n".join(control))
 
     def test_mode_trip(self, name, header, vdd, code):
@@ -455,30 +447,15 @@ xladder vin 0 vout trim4 trim3 trim2 trim1 trim0 tap_hi tap_lo tap_ast ladder
                    "let bottom = top - 0.009",
                    "dc vforce $&top $&bottom -0.0002",
                    f"wrdata {name}.dat v(flag)"]
-        sweep = self.simulate(name, self.threshold_deck(header, vdd, False, code, "vforce vout 0 1.2", control),
-                              ["vout", "flag"])
+        sweep = self.simulate(name, self.test_mode_deck(header, vdd, code, control), ["vout", "flag"])
         return sweep_trip(sweep["vout"], sweep["flag"], half)
 
     def armed_trip(self, name, header, vdd, centre):
-        """Armed trip with test low, on a slow fall of vout through a window about the test-mode trip.
-
-        A dc sweep is not used here: below the threshold the armed comparator turns the APS on and off
-        every few nanoseconds, so there is no fired operating point, and the first fired point of a sweep
-        moved by 3 mV with the sweep's end point. Once flag rises, the bench lifts vout well above the
-        threshold, so that the run does not follow those oscillations. The trip is read from the ramp."""
-        half = 0.5 * vdd
-        top, bottom = centre + ARMED_ABOVE_V, centre - ARMED_BELOW_V
-        stop = ARMED_HOLD_S + (top - bottom) / ARMED_RATE_V_PER_S
-        # fired integrates flag and then holds itself through the square term. It is off for the operating
-        # point, where gmin stepping once found fired at -1.6e6 and vout at -65 kV, and it is clamped and
-        # smooth in node voltages, because a condition on v(flag) set it from an unconverged iteration.
-        source = f"""vramp ramp 0 pwl(0 {top:.6f} {ARMED_HOLD_S * 1e6:.3f}u {top:.6f} {stop * 1e6:.3f}u {bottom:.6f})
-bforce vout 0 v = v(ramp) + {ARMED_LIFT_V} * min(max(v(fired), 0), 1)
-bfire 0 fired i = ((time > 0) ? 1e-4 : 0) * max(1.0 - v(fired), 0) * (max(v(flag), 0) / {vdd} + 10 * v(fired) * v(fired))
-cfire fired 0 1p
-rfire fired 0 100k"""
-        control = ["save v(ramp) v(fired)", f"tran 20n {stop * 1e6:.3f}u", f"wrdata {name}.dat v(ramp) v(fired)"]
-        wave = self.simulate(name, self.threshold_deck(header, vdd, True, MIDDLE_CODE, source, control),
+        """Armed trip with test low at the middle code, on the trim bench's slow ramp about the test-mode
+        trip (bench/trim_bench.py, armed_ramp); nan if flag does not rise on the ramp."""
+        lines, stop = armed_ramp(self.run.root, vdd, MIDDLE_CODE, centre)
+        control = f"save v(ramp) v(fired)\ntran 20n {stop * 1e6:.3f}u\nwrdata {name}.dat v(ramp) v(fired)"
+        wave = self.simulate(name, deck(self.run, "assist threshold", header, "\n".join(lines), control),
                              ["time", "ramp", "fired"])
         return ramp_trip(wave["time"], wave["ramp"], wave["fired"], 0.5, 0.5 * ARMED_HOLD_S)
 
