@@ -691,45 +691,38 @@ module tb_closed_loop;
   endtask
 
   // 7: both ends of the register
-  task automatic run_register_ends();
+  // Ramps the load, waits, and checks that the code reaches end_code within a register's length and
+  // some clocks of latency, then stays there for at least held_edges edges with no wrap.
+  task automatic run_register_end(string name, real load, realtime wait_ns, int end_code, int held_edges,
+                                  logic [63:0] end_on);
     realtime start;
     int first, last, end_edge;
     bit ok;
 
-    // 12 mA is beyond what 64 units carry, so the code must reach 64 and stay.
     start = $realtime;
     after_edge(1.0);
-    ramp_load(OVERLOAD_A, 2.0);
-    #1600;
+    ramp_load(load, 2.0);
+    #(wait_ns);
     first = edge_after(start);
     last = edge_after($realtime) - 1;
     end_edge = -1;
     for (int index = first; index <= last && end_edge < 0; index++)
-      if (edge_code[index] == 64) end_edge = index;
-    // at least one unit a clock from the 1 mA code, after a few clocks of latency
-    check("top: code reaches 64", end_edge >= 0 && end_edge - first <= 64 + 8,
+      if (edge_code[index] == end_code) end_edge = index;
+    check($sformatf("%s: code reaches %0d", name, end_code), end_edge >= 0 && end_edge - first <= 64 + 8,
           $sformatf("at %0.1f ns", end_edge < 0 ? -1.0 : edge_time(end_edge)));
-    ok = end_edge >= 0 && last - end_edge >= 40;
-    for (int index = end_edge; end_edge >= 0 && index <= last; index++) ok &= edge_code[index] == 64;
-    check("top: code held at 64 without wrap", ok && on === '1, "code left 64");
-    check_steps("top", start, $realtime);
+    ok = end_edge >= 0 && last - end_edge >= held_edges;
+    for (int index = end_edge; end_edge >= 0 && index <= last; index++) ok &= edge_code[index] == end_code;
+    check($sformatf("%s: code held at %0d without wrap", name, end_code), ok && on === end_on,
+          $sformatf("code left %0d", end_code));
+    check_steps(name, start, $realtime);
+  endtask
 
-    start = $realtime;
-    after_edge(1.0);
-    ramp_load(0.0, 2.0);
-    #2000;
-    first = edge_after(start);
-    last = edge_after($realtime) - 1;
-    end_edge = -1;
-    for (int index = first; index <= last && end_edge < 0; index++)
-      if (edge_code[index] == 0) end_edge = index;
+  task automatic run_register_ends();
+    // 12 mA is beyond what 64 units carry, so the code must reach 64 and stay; at least one unit a
+    // clock from the 1 mA code, after a few clocks of latency
+    run_register_end("top", OVERLOAD_A, 1600.0, 64, 40, '1);
     // one unit a clock from 64, after the synchroniser and hold of a last firing
-    check("bottom: code reaches 0", end_edge >= 0 && end_edge - first <= 64 + 8,
-          $sformatf("at %0.1f ns", end_edge < 0 ? -1.0 : edge_time(end_edge)));
-    ok = end_edge >= 0 && last - end_edge >= 20;
-    for (int index = end_edge; end_edge >= 0 && index <= last; index++) ok &= edge_code[index] == 0;
-    check("bottom: code held at 0 without wrap", ok && on === '0, "code left 0");
-    check_steps("bottom", start, $realtime);
+    run_register_end("bottom", 0.0, 2000.0, 0, 20, '0);
   endtask
 
   // The comparator must drop the flag once vout is back above its threshold, whatever
