@@ -22,7 +22,8 @@ and III).
 ## Results
 
 The figures below are from the `.ci/run` on a clean clone of commit 310476b (2026-12-23, 8 cores,
-1403 s), which ends with SIGNOFF PASS for the drawn core (`signoff/assist_core.toml`) and SIGNOFF OPEN
+1403 s), and a second `.ci/run` on commit fc9ffcd, after two refactors of the benches, gave every figure
+unchanged (1524 s); that run ends with SIGNOFF PASS for the drawn core (`signoff/assist_core.toml`) and SIGNOFF OPEN
 for the macro (`signoff/ldo.toml`): every item that fails there is listed in `signoff/pending`, and the
 three planted faults of the macro and the one of the core are each caught. The whole-circuit and block
 figures are from schematics (kit devices with junction areas and estimated wire loads), with the
@@ -107,12 +108,13 @@ own rows. These are open items in `signoff/pending`.
 
 ### Run time
 
-The `.ci/run` on 310476b took 1403 s on 8 cores, within the 30 minutes that the plan aims at. The
+The `.ci/run` on 310476b took 1403 s on 8 cores and the one on fc9ffcd 1524 s, both within the 30
+minutes that the plan aims at. The
 trim bench's 180 runs, which had taken 1.5 to 2 minutes each with a dc sweep for the armed trip, now
 read the armed trip on a slow ramp in a few seconds (`doc/failures.md`), and the whole-circuit transient
 and steady runs (8 to 12 minutes each) are the largest share. The model bench takes about 7 minutes at
-tt, the flow about 2 minutes and the drawn core's configuration about 2 minutes. After that run only
-documents, their pictures and the reasons in `signoff/pending` changed.
+tt, the flow about 2 minutes and the drawn core's configuration about 2 minutes. After the run on
+fc9ffcd only documents changed.
 
 ## Use
 
