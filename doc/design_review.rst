@@ -52,7 +52,8 @@ comparator, from the ``signoff run`` of ``.ci/run`` on a clean clone of commit a
      - Delay specified on a 20 mV/ns ramp through the real ladder; capacitor divider at the
        comparator input after the tree; weak-inversion tail boosted through CP.
      - assist_delay bench: 4.68, 5.28 and 4.22 ns at tt, ss and ff against 2 ns (open).
-       transient ``undershoot_mv`` at ss: 196.9 mV against 180 mV (open); 157.8 mV at tt (met).
+       transient ``undershoot_mv`` at ss: 196.9 mV against 180 mV (open); 157.8 mV at tt (on
+       schematics; fails with the drawn core, see the last row).
    * - DR-5
      - ff, 4 mA step: short flag pulses escape a two-flop synchroniser and the code stalls.
      - high
@@ -194,6 +195,11 @@ comparator, from the ``signoff run`` of ``.ci/run`` on a clean clone of commit a
      - The load steps 2 us after en.
      - transient: the assist fires after the step at every corner; undershoot printed 160.9, 174.1 and 139.8 mV at tt, ss and ff
        (the runs count as void, see DR-12).
+   * - Drawn core
+     - In the whole circuit the drawn comparator fires later and the drawn ladder's taps lag vout.
+     - high
+     - none yet
+     - undershoot and wake_up fail at every corner (doc/failures.md, drawn core entry); pending.
 
 Review of the new assist comparator
 -----------------------------------

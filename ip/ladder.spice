@@ -51,7 +51,8 @@ xrtop5 top5 vout vss sky130_fd_pr__res_high_po w=0.35 l=93.078
 * compensation across the string
 * Both capacitors meet at t16, so fast edges reach the taps without crossing the 44 kohm of the
 * middle section, whose taps then settle from t16 within about 10 ns. The ratio matches 0.6/1.15
-* with the dead-zone comparators' input filters counted in.
+* with the dead-zone comparators' input filters and this schematic's wire loads counted in; the
+* drawn ladder's tap wiring lowers it (doc/failures.md, drawn core in the whole circuit).
 xctop vout t16 sky130_fd_pr__cap_mim_m3_1 w=36.2 l=36.2 $ 2.62 pf
 xcbot t16 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2.0 pf, plus about 0.4 pf of comparator filters
 

@@ -1,10 +1,11 @@
 """Pick the assist trim code from a tester sweep.
 
-The tester holds the loop off (test mode), forces vout to the assist
-threshold, steps trim through every code and reads flag once per code.
-A higher code lowers the threshold, so flag reads 1 for the low codes and
-0 from the crossing on. The chosen code is the first one that reads 0: its
-threshold lies within one step below the forced level.
+The tester holds the loop off (test mode), forces vout half a step above
+the target threshold, steps trim through every code and reads flag once per
+code. A higher code lowers the threshold, so flag reads 1 for the low codes
+and 0 from the crossing on. The chosen code is the first one that reads 0:
+its threshold lies within one step below the forced level, so within half a
+step of the target.
 """
 
 import csv

@@ -46,17 +46,17 @@ zone.
 
 | Row | Limit | tt | ss | ff | Kind | State |
 |---|---|---|---|---|---|---|
-| Undershoot, 20 uA to 4 mA in 2 ns (undershoot_typ, undershoot) | 180 mV | (160.9 mV) | (174.1 mV) | (139.8 mV) | schematic | open: void runs; the row asks for the extracted core |
+| Undershoot, 20 uA to 4 mA in 2 ns (undershoot_typ, undershoot) | 180 mV | (160.9 mV) | (174.1 mV) | (139.8 mV) | schematic | not met: with the drawn core in the whole circuit the undershoot exceeds 180 mV, because the drawn comparator fires several nanoseconds later than its schematic; the bracketed figures are from schematics |
 | Recovery into the dead zone | 1.5 us | not settled | not settled | not settled | schematic | open: loop delay |
 | Overshoot after the step (own row) | 60 mV | (113.1 mV) | (92.1 mV) | (108.4 mV) | schematic | open: void runs |
-| Wake-up to within 2 % at 20 uA | 2 us | (1.03 us) | (1.68 us) | (1.04 us) | schematic | open: void runs |
+| Wake-up to within 2 % at 20 uA | 2 us | (1.03 us) | (1.68 us) | (1.04 us) | schematic | not met: with the drawn core vout overshoots far above the band after en and is not back within 2 us at any corner, because the drawn ladder's tap wiring makes its taps lag vout; the bracketed figures are from schematics |
 | Mean DC error, 20 uA to 4 mA, 1.5 / 1.95 V | 24 mV | 11.4 / 22.3 mV | 15.9 / 28.2 mV | 13.0 / 13.4 mV | schematic | open |
 | Assist firings under steady 20 uA and 4 mA, 1.5 / 1.95 V | 0 | 0 / 14 | 3 / 9 | 0 / 35 | schematic | open |
 | Phase margin of the drive_bias loop | 60 deg | 77.3 deg | 80.3 deg | 77.9 deg | schematic | met |
 | Quiescent current of the assist path, and of the macro beyond 20 uA | 3 uA, 80 uA at tt | 2.19 uA, 55.2 uA | | | schematic | met |
 | Assist threshold after trim, 30 samples at -40 / 85 C | 4 mV | 2.72 / 3.38 mV | 4.24 / 1.42 mV | 5.77 / 10.99 mV, no value for sample 26 | schematic | open: drift, spread |
 | Armed trip against the test-mode trip, 30 samples at tt (own row) | 0.5 mV | 0.95 mV at -40 C, 0.53 mV at 85 C | | | schematic | open (AR-6) |
-| Model undershoot at tt, and its agreement with the transistors | 15 % | 163.3 mV, 1.5 % above the 160.9 mV printed | | | model | open: the transistor run is void |
+| Model undershoot at tt, and its agreement with the transistors | 15 % | 163.3 mV, against 160.9 mV printed by a void run on schematics | | | model | not met: with the drawn core the transistors undershoot far more, so the model is optimistic for the drawn macro |
 | Model draws within 3 mV after trim, of 1000 (stretch) | 99 % | 93.4 % | | | model | not met, stretch |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus | met; the closed-loop bench lists 3 misses of the loop itself |
 | Controller flow: setup and hold slack at the slow and fast Liberty corners, 5 % derate; violations | 0 ns, 0 ns, 0 | 0.41 ns, 0.11 ns, 0 | | | routed | met |
@@ -66,9 +66,9 @@ zone.
 
 The mean DC error and the firings list 1.5 V and 1.95 V. The trimmed threshold is the largest error over
 the runs that gave a value, from the trim bench's run logs. The undershoot row counts on the extracted
-core, which the whole-circuit benches do not use yet. The closed-loop controller bench counts the
-model's loop not settling after the step, its firings under a steady 4 mA and its mean code at 1 mA as
-misses of the loop, apart from the controller's failures.
+core, which the whole-circuit benches of `signoff/ldo.toml` do not use yet. The closed-loop controller
+bench counts the model's loop not settling after the step, its firings under a steady 4 mA and its mean
+code at 1 mA as misses of the loop, apart from the controller's failures.
 
 ![transient bench at tt](doc/transient_tt.png)
 ![transient bench at ss](doc/transient_ss.png)
@@ -195,7 +195,7 @@ The trim runs in test mode with the loop held off. The tester forces vout to 1.1
 1.150 V target, steps trim through the 32 codes, reads flag at each once it has settled, and writes one row a code (`code,vout_v,flag`).
 `python3 -m trim FILE` (or `make trim DATA=FILE`) checks that every code 0 to 31 is present once and in
 order, that vout was held, and that flag falls exactly once, and picks the first code at which flag reads 0.
-That code's threshold lies within one 1.5 mV step below 1.150 V. A skipped code, a garbled or truncated
+That code's threshold lies within half a step (0.75 mV) of 1.150 V. A skipped code, a garbled or truncated
 file, a flag that rises again, or a sweep with no crossing is refused with a message naming the fault.
 The trim bench chooses the code this way at 27 C and 1.8 V on each process corner and mismatch sample, and
 then measures the threshold at the sample's own temperature and supply.

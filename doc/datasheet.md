@@ -54,7 +54,8 @@ contains the controller's RTL unchanged and models the units, the proportional p
 dead-zone and assist comparators, the soft start, the ladder and the output capacitor by equations
 whose parameters the model bench fits from block runs at each corner (`doc/model.md`). It reads its
 parameters from a file given by `+params=FILE`; `model/params_tt.txt` holds the typical fit. At tt
-its undershoot for the 2 ns step is 163.3 mV, against 160.9 mV printed by the transistor run.
+its undershoot for the 2 ns step is 163.3 mV, against 160.9 mV printed by a void run on schematics;
+with the drawn core the transistors undershoot far more, so the model is optimistic for the drawn macro.
 
 ## Trim procedure
 
@@ -83,7 +84,7 @@ Every row not met is listed in `signoff/pending` of that commit with its reason.
 
 | Row | Limit | tt | ss | ff | Kind | State |
 |---|---|---|---|---|---|---|
-| Undershoot, 20 uA to 4 mA in 2 ns | 180 mV, extracted core | (160.9 mV) | (174.1 mV) | (139.8 mV) | schematic | not met: the runs are void because vout has not settled, and the core is not yet extracted into the whole circuit |
+| Undershoot, 20 uA to 4 mA in 2 ns | 180 mV, extracted core | (160.9 mV) | (174.1 mV) | (139.8 mV) | schematic | not met: with the drawn core in the whole circuit the undershoot exceeds 180 mV, because the drawn comparator fires several nanoseconds later than its schematic; the bracketed figures are from schematics |
 | Undershoot, stretch | 120 mV | (160.9 mV) | (174.1 mV) | (139.8 mV) | schematic | not met, stretch |
 | Recovery into the dead zone after the step | 1.5 us | not settled | not settled | not settled | schematic | not met: the loop swings 151 to 164 mV at 4 mA |
 | Assist firings under steady 20 uA and 4 mA, 1.5 / 1.95 V | 0 | 0 / 14 | 3 / 9 | 0 / 35 | schematic | not met |
@@ -93,10 +94,10 @@ Every row not met is listed in `signoff/pending` of that commit with its reason.
 | Assist threshold before trim, largest of the same samples | reported | 22.4 mV | 21.7 mV | 26.5 mV | schematic | reported |
 | Quiescent current of the assist path | 3 uA at tt | 2.19 uA | | | schematic | met |
 | Quiescent current of the macro beyond a 20 uA load | 80 uA at tt | 55.2 uA | | | schematic | met |
-| Wake-up to within 2 % at 20 uA | 2 us | (1.03 us) | (1.68 us) | (1.04 us) | schematic | not met: void runs |
+| Wake-up to within 2 % at 20 uA | 2 us | (1.03 us) | (1.68 us) | (1.04 us) | schematic | not met: with the drawn core vout overshoots far above the band after en and is not back within 2 us at any corner, because the drawn ladder's tap wiring makes its taps lag vout; the bracketed figures are from schematics |
 | Phase margin of the unit-current bias loop | 60 deg | 77.3 deg | 80.3 deg | 77.9 deg | schematic | met |
 | Model undershoot | reported | 163.3 mV | (165.5 mV) | (145.4 mV) | model | reported; ss and ff from `make model` |
-| Model undershoot against the transistors' | 15 % | 1.5 % above the 160.9 mV printed | | | model | not judged: the transistor run is void |
+| Model undershoot against the transistors' | 15 % | against 160.9 mV printed by a void run on schematics | | | model | not met: with the drawn core the transistors undershoot far more, so the model is optimistic for the drawn macro |
 | Model draws within 3 mV after trim, of 1000 (stretch) | 99 % | 93.4 % | (49.8 %) | (0.3 %) | model | not met, stretch; ss and ff from `make model` |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus | met |
 | Controller setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | 0.41, 0.11 ns | | | routed | met |
@@ -116,9 +117,9 @@ rows above carry.
 ![load step at ss](transient_ss.png)
 ![load step at ff](transient_ff.png)
 
-The load step at each corner: wake-up at 20 uA, then 20 uA to 4 mA in 2 ns, 2 us after en. The APS
-relaxes around 1.150 V while the code climbs, and the loop then swings about the dead zone to the end of
-the run.
+The load step at each corner on schematics: wake-up at 20 uA, then 20 uA to 4 mA in 2 ns, 2 us
+after en. The APS relaxes around 1.150 V while the code climbs, and the loop then swings about the dead
+zone to the end of the run.
 
 ![steady windows at tt](steady_tt.png)
 

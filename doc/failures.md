@@ -213,6 +213,14 @@ A clean-clone CI run in /tmp/ci.0Bny stopped at `make cosim`: Verilator failed o
 ## Assist core layout: the comparator three times slower when drawn (open)
 The first drawing of the assist core (layout/assist_core.tcl) passes DRC and LVS, but on its capacitance-only extraction the flag rises 12.5, 15.7 and 8.7 ns after vout crosses 1.150 V on a 20 mV/ns fall at tt, ss and ff, against 4.9, 5.8 and 3.3 ns on the schematics without their wire loads (`signoff sim signoff/assist_core.toml core_fire`, with and without `--schematic`). Most of the difference is the wiring of the comparator's o2, d2 and ob, some 20 to 28 fF each, which the weak-inversion tail charges slowly: with those extracted capacitors taken out of an earlier extraction the tt figure fell from 15.2 to 6.3 ns, and reordering the devices and tracks brought it only to 12.5 ns. Every device has its own guard ring and every net its own track in a channel, which makes the wiring long. The comparator must be drawn tighter (shared rings, its output stage beside its load) before the core replaces the schematics in the whole circuit.
 
+## Drawn core in the whole circuit: the undershoot and the wake-up fail (open)
+A whole-circuit deck ran ldo_top with the capacitance-only extraction of the drawn assist core (as `make core` draws it and `signoff/assist_core.toml` extracts it) in place of the three schematics, the other blocks as schematics and the controller's RTL co-simulated, with the trim code that the tester sweep and `python3 -m trim` choose at 27 C and 1.8 V on each process corner (17, 16 and 20 at tt, ss and ff). The deck is not part of the project; the figures here are those reported with issue 13 and were not rerun for this record.
+
+- Undershoot: 259 mV at tt by the transient bench's definition (vout 0.989 V, 211 mV below 1.2 V, 14.4 ns after the step), 231 mV at ss and 253 mV at ff. The same deck with the schematic core gave 162 mV at tt (APS on 9.3 ns after the step), in line with the 160.9 mV of the transient bench. Before the step tap_ast read vout as 1.208 V with the drawn core and 1.221 V with the schematic, so the later firing is the drawn comparator's own delay (previous entry). After the step the APS fired about every 24 ns and vout swung between about 1.0 and 1.27 V to the end of the run at tt.
+- Wake-up at 20 uA: vout peaked at 1.422, 1.426 and 1.42 V at tt, ss and ff and was still above the band at 3.4 us after en (1.243 V at tt, 1.250 V at ss); the schematic core peaked at 1.255 V at tt and was inside the band from about 1.4 us. At ss the controller armed the APS only 2.9 us after en, because vout stayed above the dead zone until then, so a load step in that time would get no assist.
+- Cause of the wake-up: the drawn ladder's tap section (t0 to t31, tap_hi, tap_lo) carries about 0.57 pF of wiring to vss, vin and the trim lines and 0.21 pF to the tap tree, against 0.14 pF to vout, while xctop and xcbot are sized for the schematic's 2 to 3 fF of tap wire load. The fast ratio at t16 falls from about 0.52 to about 0.47, so after vout moves the taps read it low by about a tenth of the move and settle through the 1.2 Mohm string over microseconds. On the ladder alone with both dead-zone comparators, after vout ramps from 0 to 1.2 V at 2 V/us at tt, tap_hi read vout 245 mV low at the end of the ramp and 122 mV low 1.2 us later (schematic: 112 and 48 mV; the extraction with its wiring capacitors removed: 111 and 47 mV, so the layout's resistor models are not the cause). During the soft start the dead-zone comparators see vout too low, the code climbs too far and vout overshoots; at code 0 only the 20 uA load and the ladder discharge the 200 pF.
+- Fix: none yet. The comparator needs a tighter drawing (previous entry), and the ladder's fast divider must be sized with the drawn tap wiring, or the tap section drawn with less of it. Until then the undershoot, wake_up and model_agreement_pct rows are listed as failing with the drawn core.
+
 ## Logic bench: the planted fault read as a crash
 The controller's testbench returned a non-zero status whenever a check failed, so with the planted logic fault the bench's command exited with 2 before the sign-off could read its figures, and the faults check counted no row that went from pass to fail (first `.ci/run` of this round, on 057888a). The testbench now finishes with status 0 once it has printed failures and unknown_outputs, the sign-off's bench runs `make logic-bench`, and `make logic` fails on any failure or unknown output by reading those lines.
 

@@ -75,13 +75,14 @@ threshold gives, and prints trim_yield_pct, the share whose armed threshold lies
 The figures below are from `make model` on commit 310476b (2026-12-23): the model bench at each
 corner, then the long sequences on each corner's fit. The transistor figures beside them are from the
 transient bench on schematics (`.ci/run` on 057888a), whose runs count as void because vout had not
-settled at their end.
+settled at their end. The model is fitted from block runs on schematics, and with the drawn core the
+transistors undershoot far more, so the model is optimistic for the drawn macro (`doc/failures.md`).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Undershoot, model | 163.3 mV | 165.5 mV | 145.4 mV |
-| Undershoot printed by the transistor runs | 160.9 mV | 174.1 mV | 139.8 mV |
-| Model against transistors | +1.5 % | -4.9 % | +4.0 % |
+| Undershoot printed by the transistor runs on schematics | 160.9 mV | 174.1 mV | 139.8 mV |
+| Model against those runs | +1.5 % | -4.9 % | +4.0 % |
 | Overshoot after the step, model | 67.0 mV | 69.0 mV | 56.1 mV |
 | Wake-up, model | 1.08 us | 1.21 us | 1.69 us |
 | Band of the last 500 ns at 4 mA, model | 95.7 mV | 125.8 mV | 116.1 mV |
