@@ -114,7 +114,9 @@ trim bench's 180 runs, which had taken 1.5 to 2 minutes each with a dc sweep for
 read the armed trip on a slow ramp in a few seconds (`doc/failures.md`), and the whole-circuit transient
 and steady runs (8 to 12 minutes each) are the largest share. The model bench takes about 7 minutes at
 tt, the flow about 2 minutes and the drawn core's configuration about 2 minutes. After the run on
-fc9ffcd only documents changed.
+fc9ffcd only documents changed, and a `.ci/run` on a clean clone of 7149aa8 gave the same figures but
+took 3201 s, above the 30 minutes; its trim and dz_offset benches took about 20 and 23 minutes against
+the 11 minutes recorded for the trim bench alone. The cause of the longer time was not traced.
 
 ## Use
 
